@@ -1,0 +1,54 @@
+* wake-up from power-down
+.include ../spice/bias.spice
+.include ../spice/ladder.spice
+.include ../spice/refbuf.spice
+.include ../spice/clock_driver.spice
+.include ../spice/comparator.spice
+.include ../spice/selector.spice
+.include ../spice/sr_latch.spice
+.include ../spice/slice.spice
+.include ../spice/adc_core.spice
+.include adc_logic_cosim.inc
+.option klu reltol=1e-3
+
+* supplies and bench reference
+vdda vdda 0 {vdd}
+vdd vdd 0 {vdd}
+vref vref_source 0 {vref}
+rref vref_source vref 10
+
+* clock running from the start, PD released while CLK is high
+vclock clock_source 0 pulse(0 {vdd} 10n 60p 60p 9.94n 20n)
+rclock clock_source clock 50
+vpd pd_source 0 pwl(0 {vdd} 35n {vdd} 35.1n 0)
+rpd pd_source pd 50
+
+* input held at the window centre
+vinp inp_source 0 {vcm}
+vinn inn_source 0 {vcm}
+rinp inp_source inp 100
+rinn inn_source inn 100
+
+* macro with all slices on the centre line, codes 16 on REFC and 15 on REFU and REFD
+xadc vdda 0 vref inp inn clock pd
++ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
++ vdd 0 0 0 0 vdd 0 0 0 0 0 vdd vdd vdd vdd 0 vdd vdd vdd vdd 0 vdd vdd vdd vdd 0 vdd vdd vdd vdd
++ dout30 dout29 dout28 dout27 dout26 dout25 dout24 dout23 dout22 dout21 dout20 dout19 dout18 dout17 dout16 dout15 dout14 dout13 dout12 dout11 dout10 dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0
++ adc_core
+xlogic clock pd dout30 dout29 dout28 dout27 dout26 dout25 dout24 dout23 dout22 dout21 dout20 dout19 dout18 dout17 dout16 dout15 dout14 dout13 dout12 dout11 dout10 dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 nh4 nh3 nh2 nh1 nh0 valid vdd 0 adc_logic_cosim
+
+* Drain the buffer outputs before release, because that is the worst power-down state.
+* The ladder taps sit at VREF and the bias gates at their rails by themselves while PD is high.
+.ic v(xadc.refcp0)=0 v(xadc.refcn0)=0 v(xadc.refup0)=0 v(xadc.refun0)=0 v(xadc.refdp0)=0 v(xadc.refdn0)=0
+
+.save v(nh4) v(nh3) v(nh2) v(nh1) v(nh0) v(valid) v(clock) v(pd)
+
+.control
+.include mismatch_seed7.inc
+tran 0.2n 395n
+echo release_ns = 35
+set wr_singlescale
+set wr_vecnames
+wrdata wake.txt v(clock) v(pd) v(nh4) v(nh3) v(nh2) v(nh1) v(nh0) v(valid)
+.endc
+.end

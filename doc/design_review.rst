@@ -1,0 +1,79 @@
+Design review findings
+======================
+
+The plan was reviewed before any circuit was drawn. Each finding below names the case that breaks the plan, the
+change made to the plan or the circuit, and the test or run that covers it. "Run" means the test has been run
+on the schematic at the corners it names; "open" means the test exists only in part or not at all, and the
+item stands in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 30 30 26
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run, and state
+   * - R1
+     - high
+     - The plain fold (shift V84 - V16, five lowest up and five highest down) leaves each seed's random INL,
+       so ideal thresholds pass 19 dB in only a third of the seeds.
+     - The trim keeps the selection and chooses the REFU and REFD shifts separately by a search over the
+       codes that minimises the INL of the ramp computed from the measured thresholds
+       (``window_adc.trim``, method ``searched``, the default).
+     - Built: searched trim, exercised by ``tests/test_trim.py`` and used by every ramp run. Open: the
+       model bench ``sndr_yield`` at ss and the model test of both trims' pass rates come with the model.
+   * - R2
+     - medium (stretch)
+     - The plain fold gains only 0.25 to 0.5 dB over one reference.
+     - The search of R1.
+     - Open: ``osdm_gain`` comes with the model.
+   * - R3
+     - high
+     - V16 = t(5) but V84 = t(26) moves four up and five down, leaving the window off the median.
+     - Fold exactly the five lowest and five highest, V16 between t(5) and t(6) and V84 between t(26) and
+       t(27), and keep the ramp span at 28 codes or more in the search.
+     - Run: ``tests/test_trim.py`` on hand-made threshold sets in ascending, descending and shuffled order.
+       ``conversion_span`` at every corner in the ramp bench.
+   * - R4
+     - high at ss
+     - A moved slice shifts by dREF times g_ref/g_in, not by dREF, and the selector's NMOS half is off on
+       the lowest line at ss.
+     - Every moved slice is bisected again on its own line through its own selector at the chosen codes,
+       the gain ratios are measured, and the codes are chosen once more. The selector's gates are sized for
+       0.54 V at ss.
+     - Run: the ramp bench prints ``gain_ratio_sliceN`` for each moved slice at each corner. Open:
+       ``model_agreement`` at ss comes with the model.
+   * - R5
+     - medium
+     - The transient is noiseless, so a model with noise disagrees with it by 0.5 to 0.7 code rms.
+     - ``model_agreement`` runs the model with its noise set to zero.
+     - Open: comes with the model.
+   * - R6
+     - high
+     - Wake-up came to about 260 ns: slow recharge of the mirror gates, merged and drifting ladder taps,
+       and a three-cycle adder.
+     - The bias start-up charges the mirror gates hard at PD release, PD opens only the ladder's bottom
+       switch so the taps sit at VREF, the logic captures on the falling edge with a latency of 1.5
+       cycles, and the wake bench starts from the worst power-down state.
+     - Run: ``wake`` at each corner from the worst power-down state (taps at VREF, bias gates at their
+       rails, buffer outputs drained), and ``bias_start`` with all six buffers on VBN.
+   * - R7
+     - medium (stretch)
+     - The logic alone takes 70 to 90 ns of the 100 ns stretch.
+     - The shorter pipeline of R6.
+     - Run: ``wake_100ns`` is printed by the wake bench.
+   * - R8
+     - medium
+     - At ss, 1.08 V and -40 C a PMOS or complementary buffer pair has no headroom over 0.536 to 0.664 V.
+     - Long NMOS input pair in weak inversion with a low tail saturation voltage.
+     - Run: ``benches/refbuf_dc.sp`` at ss (offset over the ladder range and tail headroom), and
+       ``buffer_phase_margin`` at every corner.
+   * - R9
+     - medium
+     - The macro holds about 2,700 PSP devices, so an ss ramp may run past CI's aim.
+     - Tree muxes kept, KLU and the default relative tolerance in the macro decks, five ss cycles timed
+       before the first full run, and each macro run's CPU time printed.
+     - Run: the ramp bench prints ``macro_cpu_s``; the CI wall time and the macro CPU times are recorded
+       in the README.

@@ -1,0 +1,24 @@
+* Reference buffer
+
+.subckt refbuf INP INN OUT VBN VDD VSS
+
+* input pair
+xm1 n1 INN tail VSS sg13_lv_nmos w=20u l=1u ng=2  $ long pair in weak inversion, sigma of offset under 1 mV
+xm2 n2 INP tail VSS sg13_lv_nmos w=20u l=1u ng=2  $ long pair in weak inversion, sigma of offset under 1 mV
+
+* mirror load
+xm3 n1 n1 VDD VDD sg13_lv_pmos w=2u l=0.5u  $ 10 uA, short enough to keep the mirror pole high
+xm4 n2 n1 VDD VDD sg13_lv_pmos w=2u l=0.5u  $ 10 uA, short enough to keep the mirror pole high
+
+* tail
+xm5 tail VBN VSS VSS sg13_lv_nmos w=20u l=0.5u ng=2  $ 20 uA copy of the bias diode, V_DS,sat 67 mV at ss and 96 mV at tt
+
+* output stage
+xm6 OUT n2 VDD VDD sg13_lv_pmos w=24u l=0.5u ng=3  $ twelve times xm4, so no systematic offset at 120 uA
+xm7 OUT VBN VSS VSS sg13_lv_nmos w=90u l=0.5u ng=9  $ 120 uA sink at tt, its larger V_DS adds to the width ratio
+
+* Miller compensation
+xrz n2 zc VSS rppd w=1u l=3u  $ about 0.8 kOhm, above 1/gm of xm6 so the zero moves to the left half-plane
+xcc zc OUT cap_cmim w=21u l=21u  $ 0.66 pF, 50 degrees of margin at ff with the full line
+
+.ends refbuf

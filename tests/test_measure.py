@@ -1,0 +1,187 @@
+"""Waveform figure tests."""
+
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from window_adc import measure
+
+CASES = Path(__file__).parent / "cases"
+
+
+def test_span():
+    assert measure.span_codes([3, 5, 9, 7]) == 6
+    assert measure.span_codes([7, 9, 5, 3]) == 6
+    assert measure.span_codes([0, 31]) == 31
+
+
+def test_drops():
+    assert measure.code_drops([0, 1, 3, 2, 4, 1, 5]) == 4
+    assert measure.code_drops([5, 1, 4, 2, 3, 1, 0]) == 9
+    assert measure.code_drops(list(range(32))) == 0
+
+
+@pytest.mark.parametrize("values", [None, [], [4], [1, 2.5, 3], [1, 32], [1, -1], ["a", 2], [1, float("nan")]])
+def test_garbled_codes_fail(values):
+    with pytest.raises(measure.MeasureError):
+        measure.span_codes(values)
+    with pytest.raises(measure.MeasureError):
+        measure.code_drops(values)
+
+
+def test_flip_point_takes_the_last_rise():
+    ramp = [0.0, 1.0, 2.0, 3.0, 4.0, 5.0, 6.0, 7.0]
+    assert measure.flip_point(ramp, [0, 0, 0, 1, 0, 1, 1, 1]) == pytest.approx(4.5)
+    assert measure.flip_point(ramp, [0, 0, 1, 1, 1, 1, 1, 1]) == pytest.approx(1.5)
+
+
+def test_flip_point_on_a_falling_input_order():
+    ramp = [7.0, 6.0, 5.0, 4.0]
+    assert measure.flip_point(ramp, [0, 0, 1, 1]) == pytest.approx(5.5)
+
+
+@pytest.mark.parametrize("bits", [[1, 1, 1, 1], [0, 0, 1, 0], [0, 0, 1], [0, 2, 1, 1]])
+def test_flip_point_without_a_clean_rise_fails(bits):
+    with pytest.raises(measure.MeasureError):
+        measure.flip_point([0.0, 1.0, 2.0, 3.0], bits)
+
+
+def test_flip_points_and_distances():
+    ramp = [0.0, 1.0, 2.0, 3.0, 4.0]
+    flips = measure.flip_points(ramp, [[0, 1, 1, 1, 1], [0, 0, 0, 1, 1]])
+    assert flips == pytest.approx([0.5, 2.5])
+    distances, worst, index = measure.flip_distances(flips, [1.0, 2.0])
+    assert distances == pytest.approx([-0.5, 0.5])
+    assert worst == pytest.approx(0.5)
+
+
+def test_worst_distance_in_both_orders():
+    distances, worst, index = measure.flip_distances([1.0, 5.0], [2.0, 2.0])
+    assert (worst, index) == (pytest.approx(3.0), 1)
+    distances, worst, index = measure.flip_distances([5.0, 1.0], [2.0, 2.0])
+    assert (worst, index) == (pytest.approx(3.0), 0)
+    distances, worst, index = measure.flip_distances([-3.0, 1.5], [0.0, 0.0])
+    assert (worst, index) == (pytest.approx(3.0), 0)
+    assert distances[0] == pytest.approx(-3.0)
+
+
+def test_distance_lists_must_match():
+    with pytest.raises(measure.MeasureError):
+        measure.flip_distances([1.0, 2.0], [1.0])
+    with pytest.raises(measure.MeasureError):
+        measure.flip_points([0.0, 1.0], [])
+
+
+def test_gain_ratios():
+    ratios = measure.gain_ratios({2: 55.0, 28: -40.0}, {2: -5.0, 28: 20.0}, {2: 60.0, 28: -64.0})
+    assert ratios[2] == pytest.approx(1.0)
+    assert ratios[28] == pytest.approx(0.9375)
+    with pytest.raises(measure.MeasureError):
+        measure.gain_ratios({2: 55.0}, {}, {2: 60.0})
+    with pytest.raises(measure.MeasureError):
+        measure.gain_ratios({2: 55.0}, {2: -5.0}, {2: 0.0})
+    with pytest.raises(measure.MeasureError):
+        measure.gain_ratios({}, {}, {})
+
+
+def test_mean_current():
+    times = [0.0, 1.0, 2.0, 3.0]
+    currents = [0.0, 2.0, 2.0, 0.0]
+    assert measure.mean_current(times, currents, 0.0, 3.0) == pytest.approx(4.0 / 3.0)
+    assert measure.mean_current(times, currents, 1.0, 2.0) == pytest.approx(2.0)
+    assert measure.mean_current(times, currents, 0.5, 1.5) == pytest.approx((0.5 * 1.5 + 0.5 * 2.0) / 1.0)
+
+
+def test_mean_current_fails_outside_the_samples():
+    with pytest.raises(measure.MeasureError):
+        measure.mean_current([0.0, 1.0], [1.0, 1.0], 0.0, 2.0)
+    with pytest.raises(measure.MeasureError):
+        measure.mean_current([0.0, 1.0, 2.0], [1.0, 1.0], 0.0, 1.0)
+    with pytest.raises(measure.MeasureError):
+        measure.mean_current([1.0, 0.0], [1.0, 1.0], 0.0, 1.0)
+
+
+def wake_samples():
+    """Clock-edge samples 20 ns apart: PD released at 10 ns, the code settling at 14 from sample 6."""
+    times = [20e-9 * index for index in range(12)]
+    codes = [0, 0, 0, 3, 9, 12, 14, 15, 14, 14, 15, 14]
+    valid = [0, 0, 0, 0, 0, 1, 1, 1, 1, 1, 1, 1]
+    return times, codes, valid
+
+
+def test_wake_time_and_early_codes():
+    times, codes, valid = wake_samples()
+    wake, early = measure.wake_ns(times, codes, valid, release=10e-9)
+    assert wake == pytest.approx(110.0)
+    assert early == 1
+
+
+def test_wake_with_given_settled_code():
+    times, codes, valid = wake_samples()
+    wake, early = measure.wake_ns(times, codes, valid, release=10e-9, settled=13)
+    assert wake == pytest.approx(210.0)
+    assert early == 2
+
+
+def test_wake_when_valid_is_late():
+    times, codes, valid = wake_samples()
+    valid = [0] * 9 + [1, 1, 1]
+    wake, early = measure.wake_ns(times, codes, valid, release=10e-9)
+    assert wake == pytest.approx(170.0)
+    assert early == 0
+
+
+def test_wake_fails_without_settling():
+    times, codes, valid = wake_samples()
+    with pytest.raises(measure.MeasureError):
+        measure.wake_ns(times, codes, [0] * 12, release=10e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.wake_ns(times, codes, valid, release=10e-9, settled=25)
+    with pytest.raises(measure.MeasureError):
+        measure.wake_ns(times[:-1], codes, valid, release=10e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.wake_ns(times, codes, valid, release=200e-9)
+
+
+def test_read_wrdata_pairs():
+    data = measure.read_wrdata(CASES / "wrdata_pairs.txt", ["v(a)", "v(b)"])
+    assert data["time"] == pytest.approx([0.0, 1e-9, 2e-9])
+    assert data["v(a)"] == pytest.approx([1.0, 1.0, 1.2])
+    assert data["v(b)"] == pytest.approx([0.0, 0.5, 1.0])
+
+
+def test_read_wrdata_single_scale_with_names():
+    data = measure.read_wrdata(CASES / "wrdata_single.txt", ["v(a)", "v(b)"])
+    assert data["v(b)"] == pytest.approx([0.0, 0.5, 1.0])
+
+
+@pytest.mark.parametrize("case, names", [
+    ("wrdata_missing.txt", ["v(a)"]),
+    ("wrdata_garbled.txt", ["v(a)", "v(b)"]),
+    ("wrdata_short_row.txt", ["v(a)", "v(b)"]),
+    ("wrdata_pairs.txt", ["v(a)", "v(b)", "v(c)"]),
+    ("wrdata_pairs.txt", []),
+])
+def test_bad_wrdata_fails(case, names):
+    with pytest.raises(measure.MeasureError):
+        measure.read_wrdata(CASES / case, names)
+
+
+def test_read_figures():
+    figures = measure.read_figures(CASES / "log_with_figures.txt", "wake_ns", "idle")
+    assert figures == {"wake_ns": pytest.approx(123.4), "idle": pytest.approx(3e-5)}
+    with pytest.raises(measure.MeasureError):
+        measure.read_figures(CASES / "log_without_figure.txt", "wake_ns")
+    with pytest.raises(measure.MeasureError):
+        measure.read_figures(CASES / "log_missing.txt", "wake_ns")
+
+
+def test_sample_codes_msb_first():
+    times = np.array([0.0, 1.0, 2.0])
+    data = {"time": times, "nh4": np.array([1.2, 0.0, 0.0]), "nh3": np.zeros(3), "nh2": np.zeros(3),
+            "nh1": np.array([0.0, 1.2, 0.0]), "nh0": np.array([1.2, 0.0, 1.2])}
+    sampled = measure.sample_codes(data, ["nh4", "nh3", "nh2", "nh1", "nh0"], times, 0.6)
+    assert list(sampled) == [17, 2, 1]
+    with pytest.raises(measure.MeasureError):
+        measure.sample_codes(data, ["nh4", "nh3", "nh2", "nh1"], times, 0.6)

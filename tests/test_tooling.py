@@ -1,0 +1,80 @@
+"""Runner, level table and generated include tests."""
+
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from window_adc import levels, mismatch, ramp, spice, thresholds
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+def test_values_read_printed_figures():
+    text = "trip_mv = -12.5\niavdd               =  -1.765676e-03 from=  7.0e-08 to=  1.1e-07\nother text\n"
+    found = spice.values(text, "trip_mv", "iavdd")
+    assert found["trip_mv"] == -12.5
+    assert found["iavdd"] == pytest.approx(-1.765676e-03)
+
+
+def test_values_missing_figure_fails():
+    with pytest.raises(spice.SpiceError):
+        spice.values("trip_mv = 3\n", "trip_mv", "resolve_ns")
+
+
+def test_error_lines_are_caught():
+    assert spice.ERROR.search("Error: Transient op failed, timestep too small")
+    assert spice.ERROR.search("doAnalyses: TRAN:  Timestep too small; initial timepoint")
+    assert spice.ERROR.search("meas tran decided find v(dout) at=1 failed!")
+    assert not spice.ERROR.search("Note: Starting dynamic gmin stepping")
+
+
+def test_corners_come_from_the_locked_file():
+    slow = spice.corner("ss")
+    assert slow.name == "ss_1p08V_m40C" and slow.vdd == 1.08 and slow.temp == -40 and slow.res == "wcs"
+    assert spice.corner("ff_1p32V_105C").param("vcm") == 0.6
+    with pytest.raises(spice.SpiceError):
+        spice.corner("nokit")
+
+
+def nominal_table(vcm=0.6):
+    taps = {"CP": 16, "CN": 16, "UP": 32, "UN": 32, "DP": 32, "DN": 32}
+    signs = {"CP": 1, "CN": 1, "UP": 1, "UN": -1, "DP": -1, "DN": 1}
+    return {line: vcm + (taps[line] + signs[line] * np.arange(32) - 32) * 0.002 for line in taps}
+
+
+def test_level_table_accepts_its_own_directions():
+    levels.check(nominal_table(), spice.corner("tt"))
+
+
+def test_level_table_with_a_line_reversed_fails():
+    table = nominal_table()
+    table["UN"] = table["UN"][::-1]
+    with pytest.raises(spice.SpiceError):
+        levels.check(table, spice.corner("tt"))
+
+
+def test_level_table_with_a_doubled_step_fails():
+    table = nominal_table()
+    table["CP"] = 0.6 + (np.arange(32) - 16) * 0.005
+    with pytest.raises(spice.SpiceError):
+        levels.check(table, spice.corner("tt"))
+
+
+def test_ramp_runs_low_to_high_over_forty_cycles():
+    steps = ramp.ramp_inputs(-30.0, 30.0)
+    assert len(steps) == 40 and steps[0] == -30.0 and steps[-1] == 30.0
+    assert np.all(np.diff(steps) > 0)
+
+
+def test_trip_deck_names_the_slice_draw():
+    corner = spice.corner("tt")
+    deck = thresholds.trip_deck(corner, 5, 7, thresholds.nominal_references(corner), "U")
+    expected = mismatch.alter_lines(7, {"xslice": "slice5"}).splitlines()[0]
+    assert expected in deck
+    assert "vsel1 sel1 0 dc 0" in deck and "vsel0 sel0 0 dc 1.2" in deck
+
+
+def test_committed_macro_include_is_current():
+    committed = (ROOT / "benches" / "mismatch_seed7.inc").read_text()
+    assert committed == mismatch.include_text(7, mismatch.macro_prefixes())

@@ -1,0 +1,1 @@
+"""Stochastic flash window ADC tooling."""

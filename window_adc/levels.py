@@ -1,0 +1,63 @@
+"""Reference line levels against ladder code."""
+
+import numpy as np
+
+from . import mismatch, spice
+
+LINES = ("CP", "CN", "UP", "UN", "DP", "DN")
+CODES = 32
+BUFFERS = {f"xbuf{line.lower()}": f"buffer_{line.lower()}" for line in LINES}
+
+
+def code_nodes(line):
+    return [f"code_{line.lower()}{bit}" for bit in range(4, -1, -1)]
+
+
+def levels_deck(corner, seed):
+    """Ladder, bias and the six buffers at DC, stepped through every code."""
+    vdd = corner.vdd
+    nodes = " ".join(node for line in LINES for node in code_nodes(line))
+    lines = ["* reference levels", spice.header(corner), spice.cells(corner, extra=())]
+
+    # reference, supply and the blocks
+    lines += [f"vdd vdd 0 {vdd:g}", f"vref vref 0 {corner.param('vref'):g}", "vpd pd 0 0",
+              "xbias pd vbn vdd 0 bias",
+              f"xladder vref pd {nodes} tcp tcn tup tun tdp tdn vdd 0 ladder"]
+    for line in LINES:
+        name = line.lower()
+        lines.append(f"xbuf{name} t{name} ref{name} ref{name} vbn vdd 0 refbuf")
+        lines += [f"v{node} {node} 0 dc 0" for node in code_nodes(line)]
+
+    # step every line through its codes together
+    lines += [".control", mismatch.alter_lines(seed, BUFFERS).rstrip()]
+    for code in range(CODES):
+        for line in LINES:
+            for bit, node in zip(range(4, -1, -1), code_nodes(line)):
+                lines.append(f"alter v{node} dc = {vdd * ((code >> bit) & 1):g}")
+        lines.append("op")
+        for line in LINES:
+            lines.append(f"let level_{line.lower()}_{code} = v(ref{line.lower()})")
+            lines.append(f"echo level_{line.lower()}_{code} = $&level_{line.lower()}_{code}")
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def simulate(corner, seed, folder):
+    """Buffer output in volts for each line and code, from one DC run."""
+    text = spice.run(levels_deck(corner, seed), folder, "levels")
+    names = [f"level_{line.lower()}_{code}" for line in LINES for code in range(CODES)]
+    found = spice.values(text, *names)
+    table = {line: np.array([found[f"level_{line.lower()}_{code}"] for code in range(CODES)]) for line in LINES}
+    check(table, corner)
+    return table
+
+
+def check(table, corner):
+    """Each line must step monotonically by about 2 mV a code, in its own direction."""
+    directions = {"CP": 1, "CN": 1, "UP": 1, "UN": -1, "DP": -1, "DN": 1}
+    for line, values in table.items():
+        steps = np.diff(values) * directions[line] * 1000
+        if len(values) != CODES or not np.all(np.isfinite(values)):
+            raise spice.SpiceError(f"line {line} has no level for every code")
+        if steps.min() < 0.5 or steps.max() > 4:
+            raise spice.SpiceError(f"line {line} steps from {steps.min():.2f} to {steps.max():.2f} mV a code at {corner.name}")

@@ -1,0 +1,200 @@
+"""Seeded device mismatch."""
+
+import dataclasses
+import hashlib
+import math
+import re
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+NMOS = "sg13_lv_nmos"
+PMOS = "sg13_lv_pmos"
+PELGROM = {NMOS: (3.9e-3, 0.5e-2), PMOS: (2.2e-3, 0.33e-2)}
+PASSIVES = {"rppd", "cap_cmim"}
+KEY_SUBCIRCUITS = {"slice": "slice", "buffer": "refbuf"}
+SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?[a-z]*$")
+
+
+class NetlistError(ValueError):
+    pass
+
+
+@dataclasses.dataclass(frozen=True)
+class Device:
+    path: str
+    model: str
+    w: float
+    l: float
+    m: float = 1.0
+
+    def area_um2(self):
+        return self.w * 1e6 * self.l * 1e6 * self.m
+
+
+def spice_number(text):
+    """A SPICE value such as 0.13u or 2e-6, in SI units."""
+    found = NUMBER.match(text.strip().lower())
+    if not found:
+        raise NetlistError(f"not a plain number: {text!r}")
+    return float(found.group(1)) * SCALE.get(found.group(2), 1.0)
+
+
+def logical_lines(text):
+    """The netlist's lines with continuations joined and comments removed."""
+    lines = []
+    for raw in text.splitlines():
+        line = raw.split(" $ ")[0].split(";")[0].rstrip()
+        if not line.strip() or line.lstrip().startswith("*"):
+            continue
+        if line.startswith("+"):
+            if not lines:
+                raise NetlistError("continuation line before any statement")
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line.strip())
+    return lines
+
+
+def parse_subcircuits(texts):
+    """The subcircuits of some netlist texts, by lower-case name, each a list of its instance lines."""
+    found = {}
+    current = None
+    for text in texts:
+        for line in logical_lines(text):
+            words = line.lower().split()
+            if words[0] == ".subckt":
+                if current is not None:
+                    raise NetlistError(f"subcircuit {words[1]} opens inside {current}")
+                current = words[1]
+                if current in found:
+                    raise NetlistError(f"subcircuit {current} is defined twice")
+                found[current] = []
+            elif words[0] == ".ends":
+                if current is None:
+                    raise NetlistError(".ends without .subckt")
+                current = None
+            elif current is not None and words[0].startswith("x"):
+                found[current].append(words)
+        if current is not None:
+            raise NetlistError(f"subcircuit {current} has no .ends")
+    return found
+
+
+def load_library(folder=None):
+    """The subcircuits of every block file under spice/."""
+    folder = Path(folder or ROOT / "spice")
+    files = sorted(folder.glob("*.spice"))
+    if not files:
+        raise NetlistError(f"no block files in {folder}")
+    return parse_subcircuits(path.read_text() for path in files)
+
+
+def devices(subcircuit, library, prefix=""):
+    """The MOS devices under a subcircuit, by dotted instance path, in netlist order."""
+    name = subcircuit.lower()
+    if name not in library:
+        raise NetlistError(f"no subcircuit {name}")
+    found = []
+    for words in library[name]:
+        params = dict(word.split("=", 1) for word in words if "=" in word)
+        plain = [word for word in words if "=" not in word]
+        instance, model = plain[0], plain[-1]
+        path = f"{prefix}{instance}"
+        if model in PELGROM:
+            if "w" not in params or "l" not in params:
+                raise NetlistError(f"{name}/{instance} lacks w or l")
+            m = spice_number(params["m"]) if "m" in params else 1.0
+            found.append(Device(path, model, spice_number(params["w"]), spice_number(params["l"]), m))
+        elif model in PASSIVES:
+            continue
+        elif model in library:
+            found += devices(model, library, prefix=f"{path}.")
+        else:
+            raise NetlistError(f"{name}/{instance} uses unknown subcircuit {model}")
+    return found
+
+
+def subcircuit_for(key):
+    """The block that a draw key names: slice5 is a slice, buffer_cp a refbuf."""
+    stem = re.match(r"[a-z]+", key.lower())
+    if not stem or stem.group(0) not in KEY_SUBCIRCUITS:
+        raise NetlistError(f"draw key {key!r} names no known block")
+    return KEY_SUBCIRCUITS[stem.group(0)]
+
+
+def stream(seed, path):
+    """A random generator fixed by the seed and the device's path."""
+    digest = hashlib.sha256(f"{int(seed)}:{path}".encode()).digest()
+    return np.random.Generator(np.random.PCG64(int.from_bytes(digest[:16], "little")))
+
+
+def sigmas(device):
+    """Pelgrom sigmas of a device: delvto in volts and dbeta/beta as a fraction."""
+    if device.model not in PELGROM:
+        raise NetlistError(f"no Pelgrom coefficients for {device.model}")
+    vt_coefficient, beta_coefficient = PELGROM[device.model]
+    root_area = math.sqrt(device.area_um2())
+    return vt_coefficient / root_area, beta_coefficient / root_area
+
+
+def draw(seed, path, device):
+    """delvto in volts and dbeta/beta for the device at path (as in slice5/xcmp.xm1)."""
+    sigma_vt, sigma_beta = sigmas(device)
+    vt_unit, beta_unit = stream(seed, path).standard_normal(2)
+    return sigma_vt * vt_unit, sigma_beta * beta_unit
+
+
+def draws(seed, prefixes, library=None):
+    """Each device's ngspice path, model and draw, for a mapping of instance prefixes to draw keys."""
+    library = library if library is not None else load_library()
+    found = []
+    for prefix, key in prefixes.items():
+        for device in devices(subcircuit_for(key), library):
+            delvto, beta = draw(seed, f"{key}/{device.path}", device)
+            found.append((f"{prefix.lower()}.{device.path}", device.model, delvto, beta))
+    return found
+
+
+def alter_lines(seed, prefixes, library=None):
+    """ngspice .control lines that set delvto and factuo of every drawn device."""
+    lines = []
+    for path, model, delvto, beta in draws(seed, prefixes, library):
+        lines.append(f"alter @n.{path}.n{model}[delvto]={delvto:.6e}")
+        lines.append(f"alter @n.{path}.n{model}[factuo]={1 + beta:.8f}")
+    return "\n".join(lines) + "\n"
+
+
+def include_text(seed, prefixes, library=None):
+    header = f"* Generated by window_adc.mismatch for seed {int(seed)}, {len(prefixes)} instances; do not edit.\n"
+    return header + alter_lines(seed, prefixes, library)
+
+
+def write_include(path, seed, prefixes, library=None):
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(include_text(seed, prefixes, library))
+    return path
+
+
+def macro_prefixes(top="xadc"):
+    """Instance prefixes of the 31 slices and six buffers inside adc_core, by draw key."""
+    prefixes = {f"{top}.xslice{index}": f"slice{index}" for index in range(31)}
+    prefixes |= {f"{top}.xbuf{line}": f"buffer_{line}" for line in ("cp", "cn", "up", "un", "dp", "dn")}
+    return prefixes
+
+
+def main(argv=None):
+    import argparse
+    parser = argparse.ArgumentParser(description="Write the mismatch include of the macro for one seed")
+    parser.add_argument("--seed", type=int, default=7)
+    parser.add_argument("output")
+    args = parser.parse_args(argv)
+    path = write_include(args.output, args.seed, macro_prefixes())
+    print(f"mismatch: seed {args.seed} written to {path}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,172 @@
+"""Trimmed ramp of the whole macro."""
+
+import argparse
+import json
+import os
+import resource
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+from . import measure, spice, trim
+from .trim_flow import trim_flow
+
+SLICES = 31
+CYCLES = 40
+LEAD_CYCLES = 3
+LATENCY_CYCLES = 2
+PERIOD = 20e-9
+FIRST_EDGE = 10e-9
+LINES = ("CP", "CN", "UP", "UN", "DP", "DN")
+COSIM = spice.ROOT / "benches" / "adc_logic_cosim.inc"
+IMAGE = spice.ROOT / "build" / "rtl" / "adc_logic.vvp"
+
+
+def ramp_inputs(low_mv, high_mv):
+    """The 40 input steps, low to high inclusive, in mV."""
+    return np.linspace(low_mv, high_mv, CYCLES)
+
+
+def ramp_deck(corner, seed, result, folder):
+    """The trimmed macro with the logic co-simulated, on a staircase held for one cycle a step."""
+    from . import mismatch
+
+    vdd, vcm = corner.vdd, corner.param("vcm")
+    final = result["final"]
+    steps = ramp_inputs(final["median_mv"] - final["sigma_os_mv"], final["median_mv"] + final["sigma_os_mv"])
+    inputs = np.concatenate([np.full(LEAD_CYCLES, steps[0]), steps, np.full(LATENCY_CYCLES + 1, steps[-1])])
+    stop = FIRST_EDGE + len(inputs) * PERIOD
+
+    def code_bits(code):
+        return ["vdd" if (code >> bit) & 1 else "0" for bit in range(4, -1, -1)]
+
+    sel = ["vdd" if bit else "0" for bit in trim.TrimResult(**{**final, "selects": tuple(final["selects"])}).sel_bits()]
+    codes = [node for line in LINES for node in code_bits(final["codes"][line])]
+    dout = [f"dout{index}" for index in range(SLICES - 1, -1, -1)]
+    lines = [f"* trimmed ramp at {corner.name}, seed {seed}", spice.header(corner), spice.cells(corner)]
+
+    # logic image, linked here because ngspice lowers the case of sim_args paths
+    link = Path(folder) / "adc_logic.vvp"
+    link.parent.mkdir(parents=True, exist_ok=True)
+    link.unlink(missing_ok=True)
+    link.symlink_to(IMAGE)
+    lines.append(COSIM.read_text().replace("$ROOT/build/rtl/adc_logic.vvp", "./adc_logic.vvp"))
+
+    # supplies, reference and clock through their sources' impedance
+    lines += [f"vdda vdda 0 {vdd:g}", f"vdd vdd 0 {vdd:g}", f"vref vref_source 0 {corner.param('vref'):g}",
+              "rref vref_source vref 10", "vpd pd 0 0",
+              f"vclock clock_source 0 pulse(0 {vdd:g} {FIRST_EDGE * 1e9:g}n 60p 60p 9.94n 20n)",
+              "rclock clock_source clock 50"]
+
+    # input staircase, each step made in the middle of the low phase
+    points_p, points_n = [f"0 {vcm + inputs[0] / 2000:.6f}"], [f"0 {vcm - inputs[0] / 2000:.6f}"]
+    for cycle in range(1, len(inputs)):
+        edge = FIRST_EDGE + cycle * PERIOD - PERIOD / 4
+        for points, sign in ((points_p, 1), (points_n, -1)):
+            points.append(f"{(edge - 0.5e-9) * 1e9:.3f}n {vcm + sign * inputs[cycle - 1] / 2000:.6f}")
+            points.append(f"{(edge + 0.5e-9) * 1e9:.3f}n {vcm + sign * inputs[cycle] / 2000:.6f}")
+    lines += [f"vinp inp_source 0 pwl({' '.join(points_p)})", f"vinn inn_source 0 pwl({' '.join(points_n)})",
+              "rinp inp_source inp 100", "rinn inn_source inn 100"]
+
+    # macro and logic
+    lines += ["xadc vdda 0 vref inp inn clock pd", "+ " + " ".join(sel), "+ " + " ".join(codes),
+              "+ " + " ".join(dout), "+ adc_core",
+              "xlogic clock pd " + " ".join(dout) + " nh4 nh3 nh2 nh1 nh0 valid vdd 0 adc_logic_cosim"]
+
+    # mismatch of every slice and buffer
+    prefixes = {f"xadc.xslice{index}": f"slice{index}" for index in range(SLICES)}
+    prefixes |= {f"xadc.xbuf{line.lower()}": f"buffer_{line.lower()}" for line in LINES}
+    saved = ["v(inp)", "v(inn)", "v(clock)", *[f"v({node})" for node in dout],
+             *[f"v(nh{bit})" for bit in range(4, -1, -1)], "v(valid)"]
+    window = (FIRST_EDGE + LEAD_CYCLES * PERIOD, FIRST_EDGE + (LEAD_CYCLES + CYCLES) * PERIOD)
+    # KLU and the default reltol keep the 2,700-device macro to about 2 CPU s a simulated ns.
+    lines += [".option klu reltol=1e-3"]
+    lines += [".save " + " ".join(saved) + " i(vdda)", ".control", mismatch.alter_lines(seed, prefixes).rstrip(),
+              f"tran 0.2n {stop * 1e9:.1f}n",
+              f"meas tran iavdd avg i(vdda) from={window[0] * 1e9:.1f}n to={window[1] * 1e9:.1f}n",
+              "set wr_singlescale", "set wr_vecnames",
+              "wrdata ramp.txt " + " ".join(saved),
+              ".endc", ".end"]
+    return "\n".join(lines) + "\n", inputs
+
+
+def run_ramp(corner, seed, result, folder):
+    folder = Path(folder)
+    deck, inputs = ramp_deck(corner, seed, result, folder)
+    started = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    text = spice.run(deck, folder, "ramp")
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - started
+    names = ["inp", "inn", "clock", *[f"dout{index}" for index in range(SLICES - 1, -1, -1)],
+             *[f"nh{bit}" for bit in range(4, -1, -1)], "valid"]
+    data = measure.read_wrdata(folder / "ramp.txt", names)
+    current = -spice.values(text, "iavdd")["iavdd"]
+    half = corner.vdd / 2
+
+    # sample each decision at its capture edge, and n_H two rising edges after it
+    cycles = np.arange(len(inputs))
+    decided = FIRST_EDGE + cycles * PERIOD
+    captured = decided + PERIOD / 2 - 0.2e-9
+    registered = decided + LATENCY_CYCLES * PERIOD + PERIOD / 4
+    ramp = slice(LEAD_CYCLES, LEAD_CYCLES + CYCLES)
+    bits = np.array([np.interp(captured, data["time"], data[f"dout{index}"]) > half for index in range(SLICES)])
+    n_h = measure.sample_codes(data, [f"nh{bit}" for bit in range(4, -1, -1)], registered[ramp], half)
+    valid = np.interp(registered[ramp], data["time"], data["valid"]) > half
+    applied = np.interp(decided, data["time"], data["inp"] - data["inn"]) * 1000
+    return {"inputs_mv": applied[ramp], "bits": bits[:, ramp], "n_h": n_h, "valid": valid,
+            "iavdd_a": current, "cpu_s": cpu}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Trim the macro and run it on a 40-cycle ramp")
+    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
+    parser.add_argument("--seed", type=int, default=7)
+    parser.add_argument("--workers", type=int)
+    parser.add_argument("--method", default="searched", choices=("searched", "plain"))
+    parser.add_argument("--out")
+    parser.add_argument("--trim", help="a trim.json to reuse, in place of a fresh trim")
+    args = parser.parse_args(argv)
+    corner = spice.corner(args.corner)
+    folder = Path(args.out or os.environ.get("SIGNOFF_DIR") or spice.ROOT / "build" / "ramp" / f"{corner.process}_seed{args.seed}")
+    started = time.time()
+    print(f"ramp: {corner.name}, seed {args.seed}, {args.method} trim, runs in {folder}", flush=True)
+    if args.trim:
+        print(f"ramp: trim taken from {args.trim}", flush=True)
+        result = json.loads(Path(args.trim).read_text())
+        if result["corner"] != corner.name or result["seed"] != args.seed:
+            raise SystemExit(f"ramp: {args.trim} is for {result['corner']}, seed {result['seed']}")
+    else:
+        result = trim_flow(corner, args.seed, folder / "trim", args.workers, args.method)
+
+    print("ramp: whole macro on the trimmed ramp", flush=True)
+    ramp = run_ramp(corner, args.seed, result, folder / "macro")
+    if not ramp["valid"].all():
+        raise measure.MeasureError("VALID is low during the ramp")
+
+    # compare each slice's flip on the ramp with its own trip point
+    # Slices whose trip point lies outside the ramp have no flip on it and are listed apart.
+    trips = result["trimmed_mv"]
+    inside = [index for index in range(SLICES) if ramp["inputs_mv"][0] < trips[index] < ramp["inputs_mv"][-1]]
+    flips = measure.flip_points(ramp["inputs_mv"], ramp["bits"][inside].astype(int))
+    distances, worst, worst_index = measure.flip_distances(flips, [trips[index] for index in inside])
+    for index, distance in zip(inside, distances):
+        print(f"flip_distance_slice{index}_mv = {distance:.3f}")
+    outside = sorted(set(range(SLICES)) - set(inside))
+    print(f"ramp: slices outside the ramp: {' '.join(map(str, outside)) or 'none'}")
+    print(f"n_h: {' '.join(str(code) for code in ramp['n_h'])}")
+    print(f"sigma_os_mv = {result['final']['sigma_os_mv']:.3f}")
+    print(f"trim_inl_lsb = {result['final']['inl_lsb']:.4f}")
+    print(f"flip_distance_max_mv = {worst:.3f}")
+    print(f"macro_cpu_s = {ramp['cpu_s']:.1f}")
+    print(f"bench_wall_s = {time.time() - started:.1f}")
+    print(f"span_codes = {measure.span_codes(ramp['n_h'])}")
+    print(f"code_drops = {measure.code_drops(ramp['n_h'])}")
+    print(f"iavdd_ma = {ramp['iavdd_a'] * 1000:.4f}")
+    (folder / "ramp.json").write_text(json.dumps({"trim": result, "n_h": ramp["n_h"].tolist(),
+                                                  "inputs_mv": ramp["inputs_mv"].tolist(),
+                                                  "iavdd_ma": ramp["iavdd_a"] * 1000, "cpu_s": ramp["cpu_s"]}, indent=1) + "\n")
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,128 @@
+"""ngspice runs for the ADC tooling."""
+
+import dataclasses
+import os
+import re
+import subprocess
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+LIMITS = ROOT / "signoff" / "adc.limits.toml"
+SLICE = ["slice", "comparator", "selector", "sr_latch"]
+BLOCKS = ["bias", "ladder", "refbuf", "clock_driver", *SLICE]
+MODELS = "ihp-sg13g2/libs.tech/ngspice/models"
+OPTIONS = ".option method=gear reltol=1e-4"
+
+ERROR = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|Timestep too small|"
+                   r"no such command|is not a valid .* line, ignored|^Undefined parameter|Unable to open input file|"
+                   r"^Too (few|many) parameters for subcircuit|failed!", re.M)
+VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+)(?:\s|$)", re.M)
+
+
+class SpiceError(RuntimeError):
+    pass
+
+
+@dataclasses.dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    vdd: float
+    temp: float
+    res: str
+    cap: str
+    hbt: str
+    params: tuple
+
+    def param(self, name):
+        return dict(self.params)[name]
+
+
+def corners():
+    """The corners of the locked limits file, by name."""
+    found = {}
+    for entry in tomllib.loads(LIMITS.read_text())["corner"]:
+        found[entry["name"]] = Corner(entry["name"], entry["process"], float(entry["vdd"]), float(entry["temp"]),
+                                      entry.get("res", "typ"), entry.get("cap", "typ"), entry.get("hbt", "typ"),
+                                      tuple(sorted(entry.get("params", {}).items())))
+    return found
+
+
+def corner(name):
+    """A corner by its full name or by its process alone (tt, ss, ff)."""
+    known = corners()
+    if name in known:
+        return known[name]
+    matches = [entry for entry in known.values() if entry.process == name]
+    if len(matches) != 1:
+        raise SpiceError(f"no corner {name!r}; there are {', '.join(known)}")
+    return matches[0]
+
+
+def under_signoff(corner):
+    """Whether signoff runs this command at this corner and gives its own header and cells."""
+    return os.environ.get("SIGNOFF_CORNER") == corner.name and bool(os.environ.get("SIGNOFF_HEADER"))
+
+
+def header(corner):
+    if under_signoff(corner):
+        return f'.include "{os.environ["SIGNOFF_HEADER"]}"\n{OPTIONS}\n'
+    models = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / MODELS
+    sections = {"MOSlv": f"mos_{corner.process}", "RES": f"res_{corner.res}", "CAP": f"cap_{corner.cap}"}
+    lines = [f".lib {models}/corner{file}.lib {section}" for file, section in sections.items()]
+    lines += [OPTIONS, f".temp {corner.temp:g}", f".param vdd={corner.vdd:g}"]
+    lines += [f".param {name}={value:g}" for name, value in corner.params]
+    return "\n".join(lines) + "\n"
+
+
+def cells(corner, extra=("adc_core",), blocks=BLOCKS):
+    """The block netlists: signoff's cells where it runs us, else the project's files."""
+    if under_signoff(corner):
+        lines = [f'.include "{os.environ["SIGNOFF_NETLIST"]}"']
+    else:
+        lines = [f'.include "{ROOT / "spice" / (name + ".spice")}"' for name in blocks]
+    lines += [f'.include "{ROOT / "spice" / (name + ".spice")}"' for name in extra]
+    return "\n".join(lines) + "\n"
+
+
+def environment():
+    """ngspice's start-up file: one thread and the kit's compiled models."""
+    if os.environ.get("SPICE_USERINIT_DIR"):
+        return dict(os.environ, OPENBLAS_NUM_THREADS="1")
+    folder = ROOT / "build" / "spiceinit"
+    folder.mkdir(parents=True, exist_ok=True)
+    osdi = sorted((Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/osdi").glob("*.osdi"))
+    lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10"]
+    lines += [f"osdi {path}" for path in osdi]
+    (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
+    return dict(os.environ, SPICE_USERINIT_DIR=str(folder), PDK="ihp-sg13g2", OPENBLAS_NUM_THREADS="1")
+
+
+def run(deck, folder, name="run"):
+    """Run one deck in its own folder and return its log; any ngspice error raises."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    path, log, notes = folder / f"{name}.sp", folder / f"{name}.log", folder / f"{name}.err"
+    path.write_text(deck)
+
+    # Keep stderr apart, because its notes would otherwise split the figures echoed on stdout.
+    with open(log, "w") as out, open(notes, "w") as err:
+        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=out, stderr=err, env=environment())
+    text = log.read_text(errors="replace")
+    for source in (text, notes.read_text(errors="replace")):
+        if problems := [line.strip() for line in source.splitlines() if ERROR.search(line)]:
+            raise SpiceError(f"{log}: {problems[0]}")
+    if done.returncode:
+        raise SpiceError(f"{log}: ngspice exited with {done.returncode}")
+    return text
+
+
+def values(text, *names):
+    """The figures printed as 'name = number'; each name asked for must be there."""
+    found = {}
+    for name, number in VALUE.findall(text):
+        found[name.lower()] = float(number)
+    if missing := [name for name in names if name.lower() not in found]:
+        raise SpiceError(f"the run printed no {', '.join(missing)}")
+    return found

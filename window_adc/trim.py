@@ -1,0 +1,225 @@
+"""Reference trim."""
+
+import dataclasses
+import math
+
+import numpy as np
+
+SLICES = 31
+CODES = 32
+LINES = ("CP", "CN", "UP", "UN", "DP", "DN")
+TAP_STEP = 0.002
+CENTRE_TAP = 32
+VCM = 0.6
+MEASURED_CODES = (16, 16)
+FOLD = 5
+MIN_SPAN = 28
+RAMP_POINTS = 1001
+MAX_STEPS = 2 * (CODES - 1)
+SELECT_VALUES = {"C": 0, "U": 1, "D": 2}
+
+
+class TrimError(ValueError):
+    pass
+
+
+@dataclasses.dataclass(frozen=True)
+class TrimResult:
+    method: str
+    codes: dict
+    selects: tuple
+    sel_word: int
+    thresholds_mv: tuple
+    centred_mv: tuple
+    median_mv: float
+    sigma_os_mv: float
+    shifts_mv: dict
+    steps: dict
+    inl_lsb: float
+    span_codes: int
+
+    def sel_bits(self):
+        """SEL61 down to SEL0, as 0 or 1."""
+        return [(self.sel_word >> bit) & 1 for bit in range(2 * SLICES - 1, -1, -1)]
+
+    def as_dict(self):
+        return dataclasses.asdict(self)
+
+
+def tap(line, code):
+    """The string tap that a line's mux selects for a code."""
+    if not 0 <= code < CODES:
+        raise TrimError(f"code {code} outside 0..{CODES - 1}")
+    offsets = {"CP": 16 + code, "CN": 16 + code, "UP": 32 + code, "UN": 32 - code, "DP": 32 - code, "DN": 32 + code}
+    if line not in offsets:
+        raise TrimError(f"no line {line!r}")
+    return offsets[line]
+
+
+def nominal_tables(vcm=VCM):
+    """Each line's output in volts for codes 0..31 on an ideal string and ideal buffers."""
+    return {line: [vcm + (tap(line, code) - CENTRE_TAP) * TAP_STEP for code in range(CODES)] for line in LINES}
+
+
+def checked_thresholds(thresholds_mv):
+    values = np.asarray(list(thresholds_mv), dtype=float)
+    if values.shape != (SLICES,):
+        raise TrimError(f"need {SLICES} thresholds, got {values.size}")
+    if not np.all(np.isfinite(values)):
+        raise TrimError("a threshold is not a finite number")
+    return values
+
+
+def checked_tables(tables):
+    checked = {}
+    for line in LINES:
+        if line not in tables:
+            raise TrimError(f"no table for line {line}")
+        values = np.asarray(list(tables[line]), dtype=float)
+        if values.shape != (CODES,) or not np.all(np.isfinite(values)):
+            raise TrimError(f"line {line} needs {CODES} finite voltages")
+        checked[line] = values
+    return checked
+
+
+def checked_gains(gains):
+    if gains is None:
+        return np.ones(SLICES)
+    values = np.ones(SLICES)
+    items = gains.items() if isinstance(gains, dict) else enumerate(gains)
+    for index, gain in items:
+        if not 0 <= int(index) < SLICES or not math.isfinite(float(gain)) or float(gain) <= 0:
+            raise TrimError(f"bad gain ratio {gain!r} for slice {index!r}")
+        values[int(index)] = float(gain)
+    return values
+
+
+def centre_codes(tables, target_mv, vcm=VCM):
+    """The REFC codes whose differential is nearest the target, common mode nearest VCM on a tie."""
+    positive, negative = tables["CP"], tables["CN"]
+    difference = 1000 * (positive[:, None] - negative[None, :])
+    common = np.abs((positive[:, None] + negative[None, :]) / 2 - vcm)
+    order = np.lexsort((common.ravel(), np.round(np.abs(difference - target_mv).ravel(), 9)))
+    best_p, best_n = np.unravel_index(order[0], difference.shape)
+    return int(best_p), int(best_n), float(difference[best_p, best_n])
+
+
+def line_options(tables, positive, negative, vcm=VCM):
+    """For each shift of n = 0..62 steps, the code split nearest VCM and the line's differential in mV."""
+    options = []
+    for steps in range(MAX_STEPS + 1):
+        splits = {((steps + 1) // 2, steps // 2), (steps // 2, (steps + 1) // 2)}
+        candidates = []
+        for p_code, n_code in sorted(splits):
+            if p_code < CODES and n_code < CODES:
+                p_volts, n_volts = tables[positive][p_code], tables[negative][n_code]
+                candidates.append((abs((p_volts + n_volts) / 2 - vcm), p_code, n_code, 1000 * (p_volts - n_volts)))
+        _, p_code, n_code, difference = min(candidates)
+        options.append((steps, p_code, n_code, difference))
+    return options
+
+
+def ramp_figures(thresholds, low, high):
+    """INL in LSB and span in codes of n_H over the ramp, for each row of a threshold matrix."""
+    thresholds = np.atleast_2d(thresholds)
+    ramp = np.linspace(low, high, RAMP_POINTS)
+    counts = (thresholds[:, :, None] < ramp[None, None, :]).sum(axis=1).astype(float)
+    centred_ramp = ramp - ramp.mean()
+    slope = (counts * centred_ramp).sum(axis=1) / (centred_ramp ** 2).sum()
+    fit = counts.mean(axis=1, keepdims=True) + slope[:, None] * centred_ramp[None, :]
+    residual = np.sqrt(((counts - fit) ** 2).mean(axis=1))
+    lsb = (high - low) / SLICES
+    with np.errstate(divide="ignore", invalid="ignore"):
+        inl = np.where(slope > 0, residual / (slope * lsb), np.inf)
+    span = counts.max(axis=1) - counts.min(axis=1)
+    return inl, span.astype(int)
+
+
+def trim(thresholds_mv, tables=None, gains=None, method="searched", vcm=VCM, measured_codes=MEASURED_CODES):
+    """Choose the codes and selects from the 31 thresholds in mV measured at the centre reference.
+
+    INL is the rms deviation of n_H from its least-squares straight line over a uniform ramp across
+    median +/- sigma_OS, referred to the input through that line's slope and given in LSB of 2 sigma_OS / 31.
+    """
+    if method not in ("searched", "plain"):
+        raise TrimError(f"no trim method {method!r}")
+    measured = checked_thresholds(thresholds_mv)
+    tables = checked_tables(tables if tables is not None else nominal_tables(vcm))
+    gains = checked_gains(gains)
+
+    # centre the median
+    measured_reference = 1000 * (tables["CP"][measured_codes[0]] - tables["CN"][measured_codes[1]])
+    median = float(np.median(measured))
+    cp, cn, centre_reference = centre_codes(tables, measured_reference - median, vcm)
+    centred = measured + centre_reference - measured_reference
+
+    # fold the five lowest up and the five highest down
+    order = np.argsort(centred, kind="stable")
+    ranked = centred[order]
+    lowest, highest = order[:FOLD], order[-FOLD:]
+    v16 = (ranked[FOLD - 1] + ranked[FOLD]) / 2
+    v84 = (ranked[SLICES - FOLD - 1] + ranked[SLICES - FOLD]) / 2
+    sigma = (v84 - v16) / 2
+    centre = float(ranked[SLICES // 2])
+    if sigma <= 0:
+        raise TrimError("the thresholds have no spread")
+    low, high = centre - sigma, centre + sigma
+
+    # list the shifts each line can make
+    up_options = line_options(tables, "UP", "UN", vcm)
+    down_options = line_options(tables, "DP", "DN", vcm)
+    up_shifts = np.array([option[3] for option in up_options]) - centre_reference
+    down_shifts = np.array([option[3] for option in down_options]) - centre_reference
+
+    # pick the plain shifts
+    plain_up = int(np.argmin(np.abs(up_shifts - 2 * sigma)))
+    plain_down = int(np.argmin(np.abs(down_shifts + 2 * sigma)))
+
+    # search both shifts for the lowest INL
+    if method == "plain":
+        up_steps, down_steps = plain_up, plain_down
+    else:
+        inl = np.empty((len(up_shifts), len(down_shifts)))
+        span = np.empty_like(inl, dtype=int)
+        for up_index, up_shift in enumerate(up_shifts):
+            candidates = np.repeat(centred[None, :], len(down_shifts), axis=0)
+            candidates[:, lowest] += gains[lowest] * up_shift
+            candidates[:, highest] += gains[highest][None, :] * down_shifts[:, None]
+            inl[up_index], span[up_index] = ramp_figures(candidates, low, high)
+        allowed = span >= MIN_SPAN if np.any(span >= MIN_SPAN) else span == span.max()
+        up_grid, down_grid = np.meshgrid(np.arange(len(up_shifts)), np.arange(len(down_shifts)), indexing="ij")
+        distance = np.abs(up_grid - plain_up) + np.abs(down_grid - plain_down)
+        keys = (down_grid[allowed], up_grid[allowed], distance[allowed], np.round(inl[allowed], 9))
+        best = np.lexsort(keys)[0]
+        up_steps, down_steps = int(up_grid[allowed][best]), int(down_grid[allowed][best])
+
+    # apply the chosen shifts
+    effective = centred.copy()
+    effective[lowest] += gains[lowest] * up_shifts[up_steps]
+    effective[highest] += gains[highest] * down_shifts[down_steps]
+    inl_value, span_value = ramp_figures(effective, low, high)
+
+    # encode the selects
+    selects = ["C"] * SLICES
+    for index in lowest:
+        selects[index] = "U"
+    for index in highest:
+        selects[index] = "D"
+    sel_word = sum(SELECT_VALUES[select] << (2 * index) for index, select in enumerate(selects))
+
+    _, up_p, up_n, _ = up_options[up_steps]
+    _, down_p, down_n, _ = down_options[down_steps]
+    return TrimResult(
+        method=method,
+        codes={"CP": cp, "CN": cn, "UP": up_p, "UN": up_n, "DP": down_p, "DN": down_n},
+        selects=tuple(selects),
+        sel_word=sel_word,
+        thresholds_mv=tuple(float(value) for value in effective),
+        centred_mv=tuple(float(value) for value in centred),
+        median_mv=centre,
+        sigma_os_mv=float(sigma),
+        shifts_mv={"U": float(up_shifts[up_steps]), "D": float(down_shifts[down_steps])},
+        steps={"U": up_steps, "D": down_steps},
+        inl_lsb=float(inl_value[0]),
+        span_codes=int(span_value[0]),
+    )
