@@ -16,13 +16,13 @@ vtap tap_source 0 {vcm}
 rtap tap_source tap 20k
 ctap tap 0 100f
 
-* six buffers in unity gain, the first one on its own supply
-xbuf1 tap out1 out1 vbn vdd_probe 0 refbuf
-xbuf2 tap out2 out2 vbn vdd 0 refbuf
-xbuf3 tap out3 out3 vbn vdd 0 refbuf
-xbuf4 tap out4 out4 vbn vdd 0 refbuf
-xbuf5 tap out5 out5 vbn vdd 0 refbuf
-xbuf6 tap out6 out6 vbn vdd 0 refbuf
+* six buffers in unity gain on the same PD, the first one on its own supply
+xbuf1 tap out1 out1 vbn pd vdd_probe 0 refbuf
+xbuf2 tap out2 out2 vbn pd vdd 0 refbuf
+xbuf3 tap out3 out3 vbn pd vdd 0 refbuf
+xbuf4 tap out4 out4 vbn pd vdd 0 refbuf
+xbuf5 tap out5 out5 vbn pd vdd 0 refbuf
+xbuf6 tap out6 out6 vbn pd vdd 0 refbuf
 
 * reference lines
 cl1 out1 0 300f

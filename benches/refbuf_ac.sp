@@ -19,7 +19,7 @@ rsel0 sel0_source sel0 1k
 xbias pd vbn vdd 0 bias
 vtap tap_source 0 {vcm}
 rtap tap_source tap 20k
-xbuf tap inn out vbn vdd 0 refbuf
+xbuf tap inn out vbn pd vdd 0 refbuf
 
 * Break the loop with a large inductor and inject through a large capacitor, so the DC loop stays closed.
 lbreak out inn 1e6

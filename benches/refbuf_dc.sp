@@ -9,10 +9,10 @@ xbias pd vbn vdd 0 bias
 * ladder tap and unity-gain buffer
 vtap_source tap_source 0 {vcm}
 rtap tap_source tap 2k
-xbuf tap out out vbn vdd 0 refbuf
+xbuf tap out out vbn pd vdd 0 refbuf
 cline out 0 300f
 
-.save v(out) v(tap) v(xbuf.tail) @n.xbuf.xm5.nsg13_lv_nmos[ids] @n.xbuf.xm5.nsg13_lv_nmos[gm]
+.save v(out) v(tap) v(xbuf.tail) v(xbuf.tail_foot) @n.xbuf.xm5.nsg13_lv_nmos[ids] @n.xbuf.xm5.nsg13_lv_nmos[gm]
 
 .control
 set num_threads=1
@@ -30,7 +30,7 @@ echo offset_max_mv = $&offset_max_mv
 * tail headroom at the bottom of the range, with V_DS,sat taken as 2 I_D / g_m
 alter vtap_source dc = 0.536
 op
-let tail_vds = v(xbuf.tail)
+let tail_vds = v(xbuf.tail) - v(xbuf.tail_foot)
 let tail_vdsat = 2 * @n.xbuf.xm5.nsg13_lv_nmos[ids] / @n.xbuf.xm5.nsg13_lv_nmos[gm]
 let tail_vdsat_mv = tail_vdsat * 1e3
 let tail_headroom_mv = (tail_vds - tail_vdsat) * 1e3

@@ -9,12 +9,12 @@ xbias PD VBN VDDA VSSA bias
 xladder VREF PD
 + CODE_CP4 CODE_CP3 CODE_CP2 CODE_CP1 CODE_CP0 CODE_CN4 CODE_CN3 CODE_CN2 CODE_CN1 CODE_CN0 CODE_UP4 CODE_UP3 CODE_UP2 CODE_UP1 CODE_UP0 CODE_UN4 CODE_UN3 CODE_UN2 CODE_UN1 CODE_UN0 CODE_DP4 CODE_DP3 CODE_DP2 CODE_DP1 CODE_DP0 CODE_DN4 CODE_DN3 CODE_DN2 CODE_DN1 CODE_DN0
 + TCP TCN TUP TUN TDP TDN VDDA VSSA ladder
-xbufcp TCP REFCP0 REFCP0 VBN VDDA VSSA refbuf
-xbufcn TCN REFCN0 REFCN0 VBN VDDA VSSA refbuf
-xbufup TUP REFUP0 REFUP0 VBN VDDA VSSA refbuf
-xbufun TUN REFUN0 REFUN0 VBN VDDA VSSA refbuf
-xbufdp TDP REFDP0 REFDP0 VBN VDDA VSSA refbuf
-xbufdn TDN REFDN0 REFDN0 VBN VDDA VSSA refbuf
+xbufcp TCP REFCP0 REFCP0 VBN PD VDDA VSSA refbuf
+xbufcn TCN REFCN0 REFCN0 VBN PD VDDA VSSA refbuf
+xbufup TUP REFUP0 REFUP0 VBN PD VDDA VSSA refbuf
+xbufun TUN REFUN0 REFUN0 VBN PD VDDA VSSA refbuf
+xbufdp TDP REFDP0 REFDP0 VBN PD VDDA VSSA refbuf
+xbufdn TDN REFDN0 REFDN0 VBN PD VDDA VSSA refbuf
 
 * clock
 xclock CLK PD CLK0 VDDA VSSA clock_driver

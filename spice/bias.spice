@@ -6,10 +6,13 @@
 xmi1p pdb PD VDD VDD sg13_lv_pmos w=1u l=0.13u  $ static gate drive, no speed need
 xmi1n pdb PD VSS VSS sg13_lv_nmos w=0.5u l=0.13u  $ static gate drive, no speed need
 
+* Open the core at the foot of xrs in power-down. With vbp clamped to VDD and core
+* grounded, the 80 um xmb2 otherwise leaks about 3 uA at ff and 105 C.
 * beta multiplier core
-xmb1 core core VSS VSS sg13_lv_nmos w=20u l=0.5u ng=2  $ diode: 20 uA at the tail density of every buffer
+xmb1 core core VSS VSS sg13_lv_nmos w=20u l=0.5u ng=2  $ core diode: 21 uA at tt, 13 uA at ss, 34 uA at ff
 xmb2 vbp core src VSS sg13_lv_nmos w=80u l=0.5u ng=8  $ four times xmb1, sets the gm of the loop
-xrs src VSS VSS rppd w=1u l=11u  $ about 2.9 kOhm, 20 uA core at tt
+xrs src core_foot VSS rppd w=1u l=11u  $ about 2.9 kOhm, 20 uA core at tt
+xmb7 core_foot pdb VSS VSS sg13_lv_nmos w=20u l=0.13u ng=2  $ about 30 Ohm, 1% of xrs
 xmb3 vbp vbp VDD VDD sg13_lv_pmos w=8u l=1u  $ mirror diode, long for equal branch currents
 xmb4 core vbp VDD VDD sg13_lv_pmos w=8u l=1u  $ mirror output into the core diode
 

@@ -1,6 +1,10 @@
 * Reference buffer
 
-.subckt refbuf INP INN OUT VBN VDD VSS
+.subckt refbuf INP INN OUT VBN PD VDD VSS
+
+* invert PD
+xmi1p pdb PD VDD VDD sg13_lv_pmos w=1u l=0.13u  $ static gate drive for 70 um of switches, no speed need
+xmi1n pdb PD VSS VSS sg13_lv_nmos w=0.5u l=0.13u  $ static gate drive for 70 um of switches, no speed need
 
 * input pair
 xm1 n1 INN tail VSS sg13_lv_nmos w=20u l=1u ng=2  $ long pair in weak inversion, sigma of offset under 1 mV
@@ -10,12 +14,16 @@ xm2 n2 INP tail VSS sg13_lv_nmos w=20u l=1u ng=2  $ long pair in weak inversion,
 xm3 n1 n1 VDD VDD sg13_lv_pmos w=2u l=0.5u  $ 10 uA, short enough to keep the mirror pole high
 xm4 n2 n1 VDD VDD sg13_lv_pmos w=2u l=0.5u  $ 10 uA, short enough to keep the mirror pole high
 
+* Open the tail and the sink at their sources in power-down. A grounded VBN alone leaves
+* about 0.6 uA of subthreshold leakage in xm5 and 3 uA in xm7 at ff and 105 C.
 * tail
-xm5 tail VBN VSS VSS sg13_lv_nmos w=20u l=0.5u ng=2  $ 20 uA copy of the bias diode, V_DS,sat 67 mV at ss and 96 mV at tt
+xm5 tail VBN tail_foot VSS sg13_lv_nmos w=20u l=0.5u ng=2  $ 20 uA copy of the bias diode, V_DS,sat 67 mV at ss and 96 mV at tt
+xm8 tail_foot pdb VSS VSS sg13_lv_nmos w=10u l=0.13u  $ a sixth of xm9 for the same drop, so the feet add no systematic offset
 
 * output stage
 xm6 OUT n2 VDD VDD sg13_lv_pmos w=24u l=0.5u ng=3  $ twelve times xm4, so no systematic offset at 120 uA
-xm7 OUT VBN VSS VSS sg13_lv_nmos w=90u l=0.5u ng=9  $ 120 uA sink at tt, its larger V_DS adds to the width ratio
+xm7 OUT VBN sink_foot VSS sg13_lv_nmos w=90u l=0.5u ng=9  $ 120 uA sink at tt, its larger V_DS adds to the width ratio
+xm9 sink_foot pdb VSS VSS sg13_lv_nmos w=60u l=0.13u ng=6  $ 2 mV drop at the 200 uA sink of ff, since 5 mV already cost 7% of the sink current
 
 * Miller compensation
 xrz n2 zc VSS rppd w=1u l=3u  $ about 0.8 kOhm, above 1/gm of xm6 so the zero moves to the left half-plane

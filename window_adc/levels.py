@@ -25,7 +25,7 @@ def levels_deck(corner, seed):
               f"xladder vref pd {nodes} tcp tcn tup tun tdp tdn vdd 0 ladder"]
     for line in LINES:
         name = line.lower()
-        lines.append(f"xbuf{name} t{name} ref{name} ref{name} vbn vdd 0 refbuf")
+        lines.append(f"xbuf{name} t{name} ref{name} ref{name} vbn pd vdd 0 refbuf")
         lines += [f"v{node} {node} 0 dc 0" for node in code_nodes(line)]
 
     # step every line through its codes together

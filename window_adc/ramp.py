@@ -15,7 +15,7 @@ from .trim_flow import trim_flow
 
 SLICES = 31
 CYCLES = 40
-LEAD_CYCLES = 3
+LEAD_CYCLES = 4
 LATENCY_CYCLES = 2
 PERIOD = 20e-9
 FIRST_EDGE = 10e-9
@@ -57,6 +57,7 @@ def ramp_deck(corner, seed, result, folder):
     # supplies, reference and clock through their sources' impedance
     lines += [f"vdda vdda 0 {vdd:g}", f"vdd vdd 0 {vdd:g}", f"vref vref_source 0 {corner.param('vref'):g}",
               "rref vref_source vref 10", "vpd pd 0 0",
+              f"vreset reset 0 pwl(0 {vdd:g} 2n {vdd:g} 2.1n 0)",
               f"vclock clock_source 0 pulse(0 {vdd:g} {FIRST_EDGE * 1e9:g}n 60p 60p 9.94n 20n)",
               "rclock clock_source clock 50"]
 
@@ -71,9 +72,14 @@ def ramp_deck(corner, seed, result, folder):
               "rinp inp_source inp 100", "rinn inn_source inn 100"]
 
     # macro and logic
+    # The analog part starts from its settled operating point, as if woken long before, so only the logic
+    # sees a power-down pulse, which clears its registers.
     lines += ["xadc vdda 0 vref inp inn clock pd", "+ " + " ".join(sel), "+ " + " ".join(codes),
               "+ " + " ".join(dout), "+ adc_core",
-              "xlogic clock pd " + " ".join(dout) + " nh4 nh3 nh2 nh1 nh0 valid vdd 0 adc_logic_cosim"]
+              "xlogic clock reset " + " ".join(dout) + " nh4 nh3 nh2 nh1 nh0 valid vdd 0 adc_logic_cosim"]
+
+    # start the latches decided, not at their metastable point
+    lines.append(".ic " + " ".join(f"v({node})=0" for node in dout))
 
     # mismatch of every slice and buffer
     prefixes = {f"xadc.xslice{index}": f"slice{index}" for index in range(SLICES)}
@@ -98,6 +104,11 @@ def run_ramp(corner, seed, result, folder):
     started = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     text = spice.run(deck, folder, "ramp")
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - started
+    return ramp_samples(corner, folder, inputs, text, cpu)
+
+
+def ramp_samples(corner, folder, inputs, text, cpu):
+    """Decisions, codes and current of one macro run, sampled cycle by cycle."""
     names = ["inp", "inn", "clock", *[f"dout{index}" for index in range(SLICES - 1, -1, -1)],
              *[f"nh{bit}" for bit in range(4, -1, -1)], "valid"]
     data = measure.read_wrdata(folder / "ramp.txt", names)

@@ -95,7 +95,14 @@ def environment():
     osdi = sorted((Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/osdi").glob("*.osdi"))
     lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10"]
     lines += [f"osdi {path}" for path in osdi]
-    (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
+    text = "\n".join(lines) + "\n"
+
+    # Replace the file whole, because parallel workers read it while others start.
+    path = folder / ".spiceinit"
+    if not path.is_file() or path.read_text() != text:
+        spare = folder / f".spiceinit.{os.getpid()}"
+        spare.write_text(text)
+        os.replace(spare, path)
     return dict(os.environ, SPICE_USERINIT_DIR=str(folder), PDK="ihp-sg13g2", OPENBLAS_NUM_THREADS="1")
 
 

@@ -95,13 +95,21 @@ def checked_gains(gains):
 
 
 def centre_codes(tables, target_mv, vcm=VCM):
-    """The REFC codes whose differential is nearest the target, common mode nearest VCM on a tie."""
+    """The REFC codes whose differential is nearest the target, split about code 16 so the common mode stays at VCM.
+
+    The comparator's threshold follows the reference common mode as well as the differential, so only
+    splits within one code of symmetric are tried, and the common mode breaks ties.
+    """
     positive, negative = tables["CP"], tables["CN"]
-    difference = 1000 * (positive[:, None] - negative[None, :])
-    common = np.abs((positive[:, None] + negative[None, :]) / 2 - vcm)
-    order = np.lexsort((common.ravel(), np.round(np.abs(difference - target_mv).ravel(), 9)))
-    best_p, best_n = np.unravel_index(order[0], difference.shape)
-    return int(best_p), int(best_n), float(difference[best_p, best_n])
+    candidates = []
+    for steps in range(-(CODES - 1), CODES):
+        for p_code, n_code in {(16 + (steps + 1) // 2, 16 - steps // 2), (16 + steps // 2, 16 - (steps + 1) // 2)}:
+            if 0 <= p_code < CODES and 0 <= n_code < CODES:
+                difference = 1000 * (positive[p_code] - negative[n_code])
+                common = abs((positive[p_code] + negative[n_code]) / 2 - vcm)
+                candidates.append((round(abs(difference - target_mv), 9), common, p_code, n_code, difference))
+    _, _, best_p, best_n, difference = min(candidates)
+    return int(best_p), int(best_n), float(difference)
 
 
 def line_options(tables, positive, negative, vcm=VCM):

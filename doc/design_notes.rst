@@ -1,0 +1,104 @@
+Design notes
+============
+
+Each entry is a failure met while the circuit was built, with its cause and the fix. Figures are from the
+schematic in ngspice at the corner named.
+
+Slice
+-----
+
+Comparator memory from the NAND latch
+   A NAND SR latch on the comparator outputs loaded them according to its stored state. The first cut had a
+   nominal trip of 10.9 mV and 0.4 to 1.5 mV of hysteresis at tt. The latch is now two input inverters
+   feeding a NOR latch, with the same active-low ports, so each comparator output sees the same load at
+   every clock edge. This departs from the NAND latch of the plan.
+
+Floating comparator tail
+   The tail node floated while CLK was low, so the trip point moved by up to 1.5 mV between the first cycle
+   after the operating point and later cycles. A PMOS now precharges the tail to VDD.
+
+Integration nodes left unprecharged
+   Removing their precharge for speed gave 8 mV of hysteresis in one mismatch sample. The precharge is kept.
+
+Slow resolution at ss
+   The first sizing resolved 1 mV in 3.0 to 3.3 ns at ss. Latch devices of 0.4 um, minimum precharge
+   devices and the kickback gate capacitors on the reference gates brought it to 2.2 ns.
+
+Weak reference gates at 0.54 V and ss
+   The first 0.3/0.6 um transmission gates were nearly off on the lowest line (time constant about 16 ns),
+   so g_ref/g_in fell to 0.65. Gates of 1.2/2.4 um give 0.91 at ss with full recovery each half period.
+
+Numerical trip errors
+   With a 200 to 500 ps time step and the default trtol the StrongARM's regeneration was integrated so
+   coarsely that a 5 mV input decided the wrong way, and trip points moved by up to 10 mV with the step.
+   Trip searches use a 100 ps step and trtol=1. The macro decks hold XSPICE devices, for which ngspice sets
+   trtol=1 by itself.
+
+ngspice reset clears options
+   A reset between bisection runs dropped the control-section options, and 2 of 30 samples failed. The
+   resolve bench sets them again after each reset.
+
+Clock stall in the resolve bench
+   A 100 ohm clock source into about 3 fF stopped 22 of 30 samples with "timestep too small". The bench now
+   puts the line capacitance of the array on its clock and input nodes.
+
+References and bias
+-------------------
+
+Wide single-finger devices
+   A 60 um single-finger PMOS gave 31 uA/um against 126 uA/um at 1 um in the kit model, and the first
+   clock driver rose in 450 ps. Every wide device now has fingers of 10 um or less.
+
+Ladder gates near 0.54 V at ss
+   Both halves of each transmission gate sit near threshold, about 155 kOhm for a 1 um gate with five in
+   series, and all six muxes hang about 7 pF on the string. The string current was raised from 50 to 100 uA,
+   the gates were widened to 4 um and their PMOS wells were tied to VREF. Tap settling into a buffer input
+   at ss is still about 100 ns against the 30 ns budget of the plan.
+
+Start-up sense device
+   A 0.13 um sense NMOS had a threshold above the settled VBN, so the kick device stayed on and pushed the
+   core to 32 uA at tt. The sense NMOS now has L = 0.5 um, like the diode.
+
+Buffer output sink
+   The sink ran at 240 uA instead of 120 uA. The sink width was cut to 90 um and the bias resistor raised
+   to about 2.9 kOhm.
+
+Buffer phase margin at ff
+   With 0.5 pF and 0.6 kOhm of compensation the margin was 51.6 degrees at ff. 0.66 pF and about 0.8 kOhm
+   give 59.2 degrees.
+
+Macro
+-----
+
+Figures split by ngspice notes
+   ngspice writes its notes on stderr, and with both streams in one file a note split an echoed figure in
+   the middle of its line. The tooling keeps stderr in a file of its own and checks both for errors.
+
+Macro run time
+   The whole macro took about 2.9 CPU seconds a simulated nanosecond with the sparse solver and reltol of
+   1e-4. KLU and the default reltol of 1e-3 bring it to about 1.7 s/ns at tt.
+
+Operating point at ss
+   The operating point of the bias with six buffers needed source stepping at ss, and with the ladder
+   attached it failed, with or without KLU. The buffers hung on the beta multiplier's own diode, so any load
+   on VBN (here the solver's gmin on a dozen gates) starved the core toward its zero state, and the start-up
+   pull-up, a few nanoamps, was too weak to act. VBN now comes from a copy branch of the core, and the sense
+   pull-up gives a microamp or two. The whole macro's operating point at ss went from 300 s by source
+   stepping to about 30 s by gmin stepping, and start-up at ss from 75 to 51 ns.
+
+Metastable latches in the operating point
+   The first power-down run gave 1.1 mA at ff. Each symmetric SR latch sat at its metastable point in the
+   operating point and drew 35 uA, and with the clock stopped nothing moved it. Macro decks now start every
+   latch decided with .ic.
+
+Buffer leakage in power-down
+   With VBN grounded, each buffer's first-stage diode settled about 0.25 V below VDD, so the 24 um
+   second-stage PMOS conducted about 4 uA at ff and 105 C into its off sink, 26 uA for the six. The start-up
+   sense pull-up drew another 2.8 uA.
+
+Logic
+-----
+
+Icarus count of ones
+   In a testbench, ``$countones`` on an array element gave a wrong count in about half the runs of one
+   image. The RTL sums with a plain adder tree and does not use it.

@@ -1,0 +1,89 @@
+# Offset window ADC
+
+A 5-bit stochastic flash window ADC macro in IHP SG13G2 (sg13_lv devices, 1.2 V). It digitises the
+differential error voltage of a buck converter, VINP - VINN, at 50 MS/s within a window of plus and minus
+sigma_OS around zero and gives n_H, the number of its 31 comparators that decide high (0 to 31). The
+comparators are minimum-length StrongARM latches without preamplifier, and their own random offsets are the
+thresholds. After a foreground trim, each comparator whose offset lies beyond plus or minus sigma_OS is
+switched to a reference shifted by about 2 sigma_OS toward the centre, which flattens the threshold density
+across the window (offset distribution modification, from "An offset distribution modification technique of
+stochastic flash ADC", Sections 2 and 3). The macro sleeps between light-load bursts and is specified to
+return valid codes within 200 ns of waking.
+
+```
+ VREF --+-- rppd string --[PD switch]-- VSSA
+        |        | six 32-to-1 tap muxes (5-bit codes)
+        |        v
+        |   6 x refbuf (unity gain) -> REFC+- REFU+- REFD+-  (three differential lines across the array)
+        |                                   |
+ bias (constant gm, start-up, PD clamp) ----+ mirror gate line VBN
+                                            v
+ VINP/VINN ----> 31 x slice = selector (3-way TG, SEL[2k+1:2k]) -> comparator (StrongARM) -> SR latch -> DOUT[k]
+ CLK ---> clock driver (gated by PD) ---------+
+                                  DOUT[30:0] -> logic: capture, Wallace-tree ones adder, valid -> NH[4:0], VALID
+```
+
+## Pins
+
+| pin | direction | function |
+|---|---|---|
+| VDDA, VSSA | supply | analog supply, 1.08 to 1.32 V |
+| VREF | input | bench reference, 0.9 V, feeding only the ladder |
+| VINP, VINN | input | differential input, common mode 0.6 V |
+| CLK | input | 50 MHz clock; the comparators evaluate while CLK is high |
+| PD | input | power-down, active high, also the asynchronous reset of the logic |
+| SEL[61:0] | input | two bits per slice k: 00 REFC, 01 REFU, 10 REFD, 11 REFC |
+| CODE_CP, CODE_CN, CODE_UP, CODE_UN, CODE_DP, CODE_DN [4:0] | input | ladder tap of each buffer input |
+| NH[4:0] | output | count of high comparators, registered 1.5 cycles after the capture edge |
+| VALID | output | high when NH is a settled conversion, low in power-down |
+
+A comparator k decides high when (VINP - VINN) - (REFkP - REFkN) exceeds its own offset, so its threshold is
+the differential reference of its line plus its offset. The ladder's taps lie at VCM + (k - 32) x 2 mV
+(VCM = 2/3 VREF). Code c selects tap 16 + c for CP and CN, 32 + c for UP and DN, and 32 - c for UN and DP.
+
+## Results
+
+RESULTS_TABLE
+
+## Running it
+
+The project needs the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45 with the kit's OSDI models, Icarus
+Verilog 13 (for the logic co-simulated through ngspice's d_cosim), Python 3.11 with numpy and pytest, and
+`signoff`, the project's sign-off tool. On a fresh machine with those tools, these two commands set up and
+run the main job (the trimmed ramp of the whole macro at the typical corner) and then the tests:
+
+```
+python3 -m pip install -r requirements.txt && make ramp
+make test
+```
+
+`make test` runs the pytest suite and then `signoff run signoff/adc.toml`, and prints `signoff/pending`. The
+last line of a sign-off run is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
+everything that failed is listed in `signoff/pending`, the one list of figures not yet met and parts of the
+specification not yet built, each with its reason.
+
+| target | what it does | results |
+|---|---|---|
+| `make thresholds CORNER=ss SEED=7` | bisects each slice's trip point to 0.1 mV in a single-slice bench, in parallel | build/thresholds/ |
+| `make trim SEED=7` | reference levels, trip points, searched trim, moved slices bisected again, codes chosen again | build/trim/ |
+| `make ramp` | trim, then the whole trimmed macro with the logic co-simulated on a 40-cycle ramp | build/ramp/ |
+| `make wake` | PD released mid-conversion from the worst power-down state | build/wake/ |
+| `make test` | pytest, then the whole sign-off | build/signoff/ |
+
+`CORNER` is tt, ss or ff (default tt), `SEED` the mismatch seed (default 7) and `WORKERS` the number of
+parallel ngspice runs (default: every core). Each ngspice run uses one thread.
+
+## Mismatch by seed
+
+The thresholds are the comparators' own offsets, so every simulation that depends on them uses one draw.
+`window_adc.mismatch` draws, for a seed and a device path relative to its slice or buffer
+(`slice5/xcmp.xm1`), a threshold shift and a current-factor error from the kit's Pelgrom coefficients and
+writes them as `alter` lines of delvto and factuo. The single-slice benches and the macro name slice k alike,
+so both see the same offsets, and the ramp bench prints for every slice the distance between its flip point
+on the ramp and its bisected trip point. Benches that draw the kit's own mismatch (a row's samples) never load
+this include. `benches/mismatch_seed7.inc` is generated by `python3 -m window_adc.mismatch --seed 7` and a
+test checks that it is current.
+
+## Run time
+
+RUN_TIME
