@@ -9,7 +9,7 @@
 .include ../spice/slice.spice
 .include ../spice/adc_core.spice
 .include adc_logic_cosim.inc
-.option klu reltol=1e-3
+.option reltol=1e-3
 
 * supplies and bench reference
 vdda vdda 0 {vdd}
@@ -30,10 +30,10 @@ rinp inp_source inp 100
 rinn inn_source inn 100
 
 * macro with the codes and selects of the searched trim of seed 7 at tt
-* (CP 4, CN 7, UP 5, UN 5, DP 8, DN 7; slices 2, 7, 11, 13 and 23 on REFU, 8, 16, 17, 18 and 21 on REFD)
+* (CP 14, CN 17, UP 5, UN 5, DP 8, DN 7; slices 2, 7, 11, 13 and 23 on REFU, 8, 16, 17, 18 and 21 on REFD)
 xadc vdda 0 vref inp inn clock pd
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vdd 0 0 vdd 0 0 0 0 0 vdd 0 vdd 0 vdd 0 0 0 0 0 0 vdd 0 0 0 vdd 0 0 0 0 vdd 0 0 vdd 0 0 0 0 0 0 0 0 0 vdd 0 0 0 0
-+ 0 0 vdd 0 0 0 0 vdd vdd vdd 0 0 vdd 0 vdd 0 0 vdd 0 vdd 0 vdd 0 0 0 0 0 vdd vdd vdd
++ 0 vdd vdd vdd 0 vdd 0 0 0 vdd 0 0 vdd 0 vdd 0 0 vdd 0 vdd 0 vdd 0 0 0 0 0 vdd vdd vdd
 + dout30 dout29 dout28 dout27 dout26 dout25 dout24 dout23 dout22 dout21 dout20 dout19 dout18 dout17 dout16 dout15 dout14 dout13 dout12 dout11 dout10 dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0
 + adc_core
 xlogic clock pd dout30 dout29 dout28 dout27 dout26 dout25 dout24 dout23 dout22 dout21 dout20 dout19 dout18 dout17 dout16 dout15 dout14 dout13 dout12 dout11 dout10 dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 nh4 nh3 nh2 nh1 nh0 valid vdd 0 adc_logic_cosim

@@ -76,7 +76,9 @@ Figures split by ngspice notes
 
 Macro run time
    The whole macro took about 2.9 CPU seconds a simulated nanosecond with the sparse solver and reltol of
-   1e-4. KLU and the default reltol of 1e-3 bring it to about 1.7 s/ns at tt.
+   1e-4. The default reltol of 1e-3 brings it to about 1.8 s/ns. KLU saved another tenth, but it stopped
+   the wake run at tt at 270 ns with a time step too small, every time, while the sparse solver ran
+   through, so the macro decks keep the sparse solver.
 
 Operating point at ss
    The operating point of the bias with six buffers needed source stepping at ss, and with the ladder
@@ -91,10 +93,39 @@ Metastable latches in the operating point
    operating point and drew 35 uA, and with the clock stopped nothing moved it. Macro decks now start every
    latch decided with .ic.
 
-Buffer leakage in power-down
-   With VBN grounded, each buffer's first-stage diode settled about 0.25 V below VDD, so the 24 um
-   second-stage PMOS conducted about 4 uA at ff and 105 C into its off sink, 26 uA for the six. The start-up
-   sense pull-up drew another 2.8 uA.
+Leakage in power-down
+   With the latches decided the macro still drew about 31 uA at ff, 1.32 V and 105 C. The off NMOS current
+   sources leaked with VBN grounded, 2.9 uA through each buffer's 90 um sink and 0.6 uA through its tail,
+   and in the bias the clamped vbp drove about 3 uA through the 80 um core device. Each buffer now has a PD
+   input and foot switches under its tail and sink, sized for equal drop per micron so they add no offset,
+   and the bias has a foot switch under its resistor. The macro draws 3.0 uA in power-down at ff. The tail
+   switch slows start-up at ss from 51 to 58 ns.
+
+Trim
+----
+
+Centre codes off the common mode
+   The first centring chose the REFC code pair by its differential alone and took CP 4 and CN 7, 21 mV
+   below VCM in common mode. Because the comparator's threshold follows the reference common mode as well,
+   the trimmed trip points then lay up to 5.8 mV from the trim's prediction at tt. The centre codes are
+   now split within one code of symmetric about code 16.
+
+Start-up file written by every worker
+   Each parallel worker rewrote ngspice's start-up file, and a worker that read it half written started
+   without the kit's compiled models. The file is now written once and replaced whole.
+
+Logic never valid on the ramp
+   The ramp started the analog part from its settled operating point with PD low, so the logic's registers
+   were never cleared and VALID stayed unknown. A short power-down pulse for the logic alone did not help
+   either. The counters were cleared only by a falling edge of the synchronised release, and a PD that is
+   high from time zero gives the simulator no rising edge, so the release went from unknown to high. Every
+   register now takes PD as its asynchronous clear and is also held clear on each edge until the release,
+   and the ramp's power-down pulse for the logic spans the first clock edge.
+
+VALID one cycle early at ss
+   With VALID four cycles after the release, the wake run at ss flagged one code two codes off the settled
+   one, 120 ns after release, because the references were still settling. VALID now rises five cycles after
+   the release, which gives a wake time of 140 ns.
 
 Logic
 -----

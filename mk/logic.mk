@@ -3,7 +3,7 @@
 RTL_SOURCES := rtl/adc_logic.sv
 RTL_IMAGE := build/rtl/adc_logic.vvp
 RTL_SETTING := build/rtl/valid_cycles
-VALID_CYCLES ?= 4
+VALID_CYCLES ?= 5
 
 .PHONY: rtl rtl-setting
 

@@ -14,7 +14,7 @@ module full_adder (
 endmodule
 
 module adc_logic #(
-    parameter int VALID_CYCLES = 4
+    parameter int VALID_CYCLES = 5
 ) (
     input  logic        clk,
     input  logic        pd,
@@ -36,11 +36,14 @@ module adc_logic #(
             release_sync <= {release_sync[0], 1'b1};
     end
 
+    // PD clears every register at once. Until the synchronised release the registers are held clear on
+    // each edge as well, so a register that never saw PD rise (as at the start of a simulation) is
+    // cleared before it is used.
     assign running = release_sync[1];
 
     // capture the latched decisions
-    always_ff @(negedge clk or negedge running) begin
-        if (!running)
+    always_ff @(negedge clk or posedge pd) begin
+        if (pd || !running)
             captured <= '0;
         else
             captured <= dout;
@@ -91,8 +94,8 @@ module adc_logic #(
     logic [3:0] stage_weight2;
     logic [2:0] stage_weight4;
     logic stage_weight8;
-    always_ff @(posedge clk or negedge running) begin
-        if (!running) begin
+    always_ff @(posedge clk or posedge pd) begin
+        if (pd || !running) begin
             stage_weight1 <= '0;
             stage_weight2 <= '0;
             stage_weight4 <= '0;
@@ -131,8 +134,8 @@ module adc_logic #(
         total_weight8, total_weight16);
 
     // register the count
-    always_ff @(posedge clk or negedge running) begin
-        if (!running)
+    always_ff @(posedge clk or posedge pd) begin
+        if (pd || !running)
             nh <= '0;
         else
             nh <= {total_weight16, total_weight8, total_weight4, total_weight2, level4_sum_weight1};
@@ -140,8 +143,8 @@ module adc_logic #(
 
     // flag settled codes
     logic [COUNT_BITS-1:0] settle_count;
-    always_ff @(posedge clk or negedge running) begin
-        if (!running) begin
+    always_ff @(posedge clk or posedge pd) begin
+        if (pd || !running) begin
             settle_count <= '0;
             valid <= 1'b0;
         end else if (settle_count != COUNT_BITS'(VALID_CYCLES)) begin

@@ -15,7 +15,7 @@ from .trim_flow import trim_flow
 
 SLICES = 31
 CYCLES = 40
-LEAD_CYCLES = 4
+LEAD_CYCLES = 5
 LATENCY_CYCLES = 2
 PERIOD = 20e-9
 FIRST_EDGE = 10e-9
@@ -57,7 +57,7 @@ def ramp_deck(corner, seed, result, folder):
     # supplies, reference and clock through their sources' impedance
     lines += [f"vdda vdda 0 {vdd:g}", f"vdd vdd 0 {vdd:g}", f"vref vref_source 0 {corner.param('vref'):g}",
               "rref vref_source vref 10", "vpd pd 0 0",
-              f"vreset reset 0 pwl(0 {vdd:g} 2n {vdd:g} 2.1n 0)",
+              f"vreset reset 0 pwl(0 {vdd:g} 15n {vdd:g} 15.1n 0)",
               f"vclock clock_source 0 pulse(0 {vdd:g} {FIRST_EDGE * 1e9:g}n 60p 60p 9.94n 20n)",
               "rclock clock_source clock 50"]
 
@@ -73,7 +73,8 @@ def ramp_deck(corner, seed, result, folder):
 
     # macro and logic
     # The analog part starts from its settled operating point, as if woken long before, so only the logic
-    # sees a power-down pulse, which clears its registers.
+    # sees a power-down pulse. It spans the first clock edge, which clears the registers even where the
+    # simulator gives PD no rising edge at time zero.
     lines += ["xadc vdda 0 vref inp inn clock pd", "+ " + " ".join(sel), "+ " + " ".join(codes),
               "+ " + " ".join(dout), "+ adc_core",
               "xlogic clock reset " + " ".join(dout) + " nh4 nh3 nh2 nh1 nh0 valid vdd 0 adc_logic_cosim"]
@@ -87,8 +88,9 @@ def ramp_deck(corner, seed, result, folder):
     saved = ["v(inp)", "v(inn)", "v(clock)", *[f"v({node})" for node in dout],
              *[f"v(nh{bit})" for bit in range(4, -1, -1)], "v(valid)"]
     window = (FIRST_EDGE + LEAD_CYCLES * PERIOD, FIRST_EDGE + (LEAD_CYCLES + CYCLES) * PERIOD)
-    # KLU and the default reltol keep the 2,700-device macro to about 2 CPU s a simulated ns.
-    lines += [".option klu reltol=1e-3"]
+    # The default reltol keeps the 2,700-device macro to about 2 CPU s a simulated ns. KLU would save
+    # another tenth but stopped one wake run at tt with a time step too small.
+    lines += [".option reltol=1e-3"]
     lines += [".save " + " ".join(saved) + " i(vdda)", ".control", mismatch.alter_lines(seed, prefixes).rstrip(),
               f"tran 0.2n {stop * 1e9:.1f}n",
               f"meas tran iavdd avg i(vdda) from={window[0] * 1e9:.1f}n to={window[1] * 1e9:.1f}n",
@@ -156,15 +158,18 @@ def main(argv=None):
         raise measure.MeasureError("VALID is low during the ramp")
 
     # compare each slice's flip on the ramp with its own trip point
-    # Slices whose trip point lies outside the ramp have no flip on it and are listed apart.
+    # Slices whose trip point lies outside the ramp, or within a step of its ends, need not flip on it and
+    # are listed apart.
     trips = result["trimmed_mv"]
-    inside = [index for index in range(SLICES) if ramp["inputs_mv"][0] < trips[index] < ramp["inputs_mv"][-1]]
+    step = float(np.mean(np.diff(ramp["inputs_mv"])))
+    low, high = ramp["inputs_mv"][0] + step, ramp["inputs_mv"][-1] - step
+    inside = [index for index in range(SLICES) if low < trips[index] < high]
     flips = measure.flip_points(ramp["inputs_mv"], ramp["bits"][inside].astype(int))
     distances, worst, worst_index = measure.flip_distances(flips, [trips[index] for index in inside])
     for index, distance in zip(inside, distances):
         print(f"flip_distance_slice{index}_mv = {distance:.3f}")
     outside = sorted(set(range(SLICES)) - set(inside))
-    print(f"ramp: slices outside the ramp: {' '.join(map(str, outside)) or 'none'}")
+    print(f"ramp: slices not judged at the ends of the ramp: {' '.join(map(str, outside)) or 'none'}")
     print(f"n_h: {' '.join(str(code) for code in ramp['n_h'])}")
     print(f"sigma_os_mv = {result['final']['sigma_os_mv']:.3f}")
     print(f"trim_inl_lsb = {result['final']['inl_lsb']:.4f}")

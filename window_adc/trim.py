@@ -14,6 +14,7 @@ VCM = 0.6
 MEASURED_CODES = (16, 16)
 FOLD = 5
 MIN_SPAN = 28
+SPAN_MARGIN = 2
 RAMP_POINTS = 1001
 MAX_STEPS = 2 * (CODES - 1)
 SELECT_VALUES = {"C": 0, "U": 1, "D": 2}
@@ -194,7 +195,13 @@ def trim(thresholds_mv, tables=None, gains=None, method="searched", vcm=VCM, mea
             candidates[:, lowest] += gains[lowest] * up_shift
             candidates[:, highest] += gains[highest][None, :] * down_shifts[:, None]
             inl[up_index], span[up_index] = ramp_figures(candidates, low, high)
-        allowed = span >= MIN_SPAN if np.any(span >= MIN_SPAN) else span == span.max()
+        # Aim two codes above the least span where the thresholds allow, because the macro's own flips lie
+        # a step or two from the bisected trip points.
+        allowed = span == span.max()
+        for target in (MIN_SPAN + SPAN_MARGIN, MIN_SPAN):
+            if np.any(span >= target):
+                allowed = span >= target
+                break
         up_grid, down_grid = np.meshgrid(np.arange(len(up_shifts)), np.arange(len(down_shifts)), indexing="ij")
         distance = np.abs(up_grid - plain_up) + np.abs(down_grid - plain_down)
         keys = (down_grid[allowed], up_grid[allowed], distance[allowed], np.round(inl[allowed], 9))

@@ -86,4 +86,5 @@ test checks that it is current.
 
 ## Run time
 
-RUN_TIME
+The whole macro holds about 2,700 PSP devices and is simulated with ngspice's sparse solver at a relative
+tolerance of 1e-3, at about 1.5 to 2 CPU seconds a simulated nanosecond on one thread. RUN_TIME
