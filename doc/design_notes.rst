@@ -127,6 +127,16 @@ VALID one cycle early at ss
    one, 120 ns after release, because the references were still settling. VALID now rises five cycles after
    the release, which gives a wake time of 140 ns.
 
+Flip points of moved slices at ff
+   On the macro's ramp at ff the slices on REFU flipped up to 8 mV above their bisected trip points and
+   those on REFD up to 7 mV below, while the centre slices stayed within about 3.5 mV. The single-slice
+   bench drives each line through a fixed 200 ohm, but in the macro the shifted lines carry the kickback of
+   their five slices and the load of 26 off gates, and their buffers do not bring them back within the half
+   period. One slice that should have flipped did not, which stopped the first ramp run at ff, so the ramp
+   now reports such a slice with a bound in place of a distance. The span at ff fell to 28 codes. Not yet
+   fixed; the likely cure is a lower buffer output impedance at the clock frequency or decoupling on the
+   shifted lines.
+
 Logic
 -----
 

@@ -3,8 +3,8 @@ Design review findings
 
 The plan was reviewed before any circuit was drawn. Each finding below names the case that breaks the plan, the
 change made to the plan or the circuit, and the test or run that covers it. "Run" means the test has been run
-on the schematic at the corners it names; "open" means the test exists only in part or not at all, and the
-item stands in signoff/pending.
+on the schematic at the corners it names. "Open" means the test is not built yet, and the item stands in
+signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -68,12 +68,13 @@ item stands in signoff/pending.
      - medium
      - At ss, 1.08 V and -40 C a PMOS or complementary buffer pair has no headroom over 0.536 to 0.664 V.
      - Long NMOS input pair in weak inversion with a low tail saturation voltage.
-     - Run: ``benches/refbuf_dc.sp`` at ss (offset over the ladder range and tail headroom), and
-       ``buffer_phase_margin`` at every corner.
+     - Run: ``benches/refbuf_dc.sp`` at every corner (0.63 mV worst offset over the ladder range at ss,
+       140 mV of tail headroom), and ``buffer_phase_margin`` at every corner.
    * - R9
      - medium
      - The macro holds about 2,700 PSP devices, so an ss ramp may run past CI's aim.
-     - Tree muxes kept, KLU and the default relative tolerance in the macro decks, five ss cycles timed
-       before the first full run, and each macro run's CPU time printed.
-     - Run: the ramp bench prints ``macro_cpu_s``; the CI wall time and the macro CPU times are recorded
-       in the README.
+     - Tree muxes kept, the default relative tolerance in the macro decks, five ss cycles timed before the
+       first full run, and each macro run's CPU time printed.
+     - Run: five ss cycles of the macro took 232 CPU seconds (110 ns from the operating point, with KLU,
+       which the macro decks have since dropped) before the first full run. The ramp bench prints
+       ``macro_cpu_s``, and the README records the macro CPU times and the CI wall time.

@@ -185,3 +185,38 @@ def test_sample_codes_msb_first():
     assert list(sampled) == [17, 2, 1]
     with pytest.raises(measure.MeasureError):
         measure.sample_codes(data, ["nh4", "nh3", "nh2", "nh1"], times, 0.6)
+
+
+def test_ramp_flips_known_answer():
+    ramp = [0.0, 1.0, 2.0, 3.0, 4.0, 5.0, 6.0, 7.0]
+    bits = [[0, 0, 0, 1, 1, 1, 1, 1], [0, 0, 0, 0, 0, 1, 1, 1], [0] * 8, [1] * 8]
+    trips = [2.0, 5.5, 3.0, 6.5]
+    found, worst, index, skipped = measure.ramp_flips(ramp, bits, trips)
+    assert found[0] == (0, 0.5, True)
+    assert found[1] == (1, -1.0, True)
+    assert found[2] == (2, 4.0, False)
+    assert skipped == [3]
+    assert worst == 4.0 and index == 2
+
+
+def test_ramp_flips_picks_the_worst_in_either_order():
+    ramp = [0.0, 1.0, 2.0, 3.0, 4.0, 5.0]
+    bits = [[0, 0, 1, 1, 1, 1], [0, 0, 0, 0, 1, 1]]
+    trips = [2.0, 2.0]
+    assert measure.ramp_flips(ramp, bits, trips)[1:3] == (1.5, 1)
+    assert measure.ramp_flips(ramp, bits[::-1], trips)[1:3] == (1.5, 0)
+
+
+def test_ramp_flips_on_a_falling_input_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.ramp_flips([3.0, 2.0, 1.0, 0.0], [[0, 0, 1, 1]], [1.5])
+
+
+def test_ramp_flips_without_a_slice_inside_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.ramp_flips([0.0, 1.0, 2.0, 3.0], [[0, 0, 0, 1]], [0.5])
+
+
+def test_ramp_flips_with_a_short_sequence_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.ramp_flips([0.0, 1.0, 2.0, 3.0, 4.0], [[0, 1]], [2.0])

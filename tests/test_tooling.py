@@ -78,3 +78,22 @@ def test_trip_deck_names_the_slice_draw():
 def test_committed_macro_include_is_current():
     committed = (ROOT / "benches" / "mismatch_seed7.inc").read_text()
     assert committed == mismatch.include_text(7, mismatch.macro_prefixes())
+
+
+def test_ramp_deck_pins_follow_the_trim(tmp_path):
+    # Slice 0 on REFU (SEL1:0 = 01) and slice 30 on REFD (SEL61:60 = 10), CP code 17 and DN code 1.
+    selects = ["U"] + ["C"] * 29 + ["D"]
+    word = 1 | (2 << 60)
+    final = {"median_mv": 0.0, "sigma_os_mv": 30.0, "sel_word": word, "selects": selects,
+             "codes": {"CP": 17, "CN": 16, "UP": 15, "UN": 15, "DP": 15, "DN": 1}}
+    deck, inputs = ramp.ramp_deck(spice.corner("tt"), 7, {"final": final}, tmp_path)
+    lines = deck.splitlines()
+    start = lines.index("xadc vdda 0 vref inp inn clock pd")
+    sel = lines[start + 1].split()[1:]
+    codes = lines[start + 2].split()[1:]
+    assert len(sel) == 62 and sel[0] == "vdd" and sel[1] == "0" and sel[-1] == "vdd" and sel[-2] == "0"
+    assert sel.count("vdd") == 2
+    assert codes[:5] == ["vdd", "0", "0", "0", "vdd"]
+    assert codes[25:] == ["0", "0", "0", "0", "vdd"]
+    assert len(inputs) == ramp.LEAD_CYCLES + ramp.CYCLES + ramp.LATENCY_CYCLES + 1
+    assert inputs[ramp.LEAD_CYCLES] == -30.0 and inputs[ramp.LEAD_CYCLES + ramp.CYCLES - 1] == 30.0

@@ -225,3 +225,37 @@ def sample_codes(data, names, times, threshold):
         levels = np.interp(times, time, data[name]) > threshold
         result = result * 2 + levels
     return result
+
+
+def ramp_flips(ramp, dout_bits, trips):
+    """Flip point minus trip point of every slice whose trip lies more than a step inside the ramp.
+
+    A slice that does not flip on the ramp gets a bound instead, the distance from its trip point to the
+    end of the ramp where it should have flipped, and is marked inexact. Returns (slice, distance, exact)
+    tuples, the largest magnitude and its slice, and the slices left out at the ends.
+    """
+    inputs = numbers(ramp, "ramp", 3)
+    trip_values = numbers(trips, "trip points")
+    if np.any(np.diff(inputs) <= 0):
+        raise MeasureError("the ramp does not rise")
+    if dout_bits is None or len(dout_bits) != trip_values.size:
+        raise MeasureError("need one DOUT sequence for each trip point")
+    step = float(np.mean(np.diff(inputs)))
+    found, skipped = [], []
+    for index, (bits, trip) in enumerate(zip(dout_bits, trip_values)):
+        if not inputs[0] + step < trip < inputs[-1] - step:
+            skipped.append(index)
+            continue
+        levels = numbers(bits, "DOUT", inputs.size)
+        if levels.size != inputs.size or np.any((levels != 0) & (levels != 1)):
+            raise MeasureError(f"slice {index} has a garbled DOUT sequence")
+        if levels[-1] != 1:
+            found.append((index, float(inputs[-1] - trip), False))
+        elif levels[0] == 1:
+            found.append((index, float(inputs[0] - trip), False))
+        else:
+            found.append((index, flip_point(inputs, levels) - float(trip), True))
+    if not found:
+        raise MeasureError("no slice's trip point lies inside the ramp")
+    worst = max(found, key=lambda item: abs(item[1]))
+    return found, abs(worst[1]), worst[0], skipped

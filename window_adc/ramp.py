@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import measure, spice, trim
+from . import measure, mismatch, spice
 from .trim_flow import trim_flow
 
 SLICES = 31
@@ -31,8 +31,6 @@ def ramp_inputs(low_mv, high_mv):
 
 def ramp_deck(corner, seed, result, folder):
     """The trimmed macro with the logic co-simulated, on a staircase held for one cycle a step."""
-    from . import mismatch
-
     vdd, vcm = corner.vdd, corner.param("vcm")
     final = result["final"]
     steps = ramp_inputs(final["median_mv"] - final["sigma_os_mv"], final["median_mv"] + final["sigma_os_mv"])
@@ -42,7 +40,7 @@ def ramp_deck(corner, seed, result, folder):
     def code_bits(code):
         return ["vdd" if (code >> bit) & 1 else "0" for bit in range(4, -1, -1)]
 
-    sel = ["vdd" if bit else "0" for bit in trim.TrimResult(**{**final, "selects": tuple(final["selects"])}).sel_bits()]
+    sel = ["vdd" if (final["sel_word"] >> bit) & 1 else "0" for bit in range(2 * SLICES - 1, -1, -1)]
     codes = [node for line in LINES for node in code_bits(final["codes"][line])]
     dout = [f"dout{index}" for index in range(SLICES - 1, -1, -1)]
     lines = [f"* trimmed ramp at {corner.name}, seed {seed}", spice.header(corner), spice.cells(corner)]
@@ -83,8 +81,7 @@ def ramp_deck(corner, seed, result, folder):
     lines.append(".ic " + " ".join(f"v({node})=0" for node in dout))
 
     # mismatch of every slice and buffer
-    prefixes = {f"xadc.xslice{index}": f"slice{index}" for index in range(SLICES)}
-    prefixes |= {f"xadc.xbuf{line.lower()}": f"buffer_{line.lower()}" for line in LINES}
+    prefixes = mismatch.macro_prefixes()
     saved = ["v(inp)", "v(inn)", "v(clock)", *[f"v({node})" for node in dout],
              *[f"v(nh{bit})" for bit in range(4, -1, -1)], "v(valid)"]
     window = (FIRST_EDGE + LEAD_CYCLES * PERIOD, FIRST_EDGE + (LEAD_CYCLES + CYCLES) * PERIOD)
@@ -158,22 +155,17 @@ def main(argv=None):
         raise measure.MeasureError("VALID is low during the ramp")
 
     # compare each slice's flip on the ramp with its own trip point
-    # Slices whose trip point lies outside the ramp, or within a step of its ends, need not flip on it and
-    # are listed apart.
-    trips = result["trimmed_mv"]
-    step = float(np.mean(np.diff(ramp["inputs_mv"])))
-    low, high = ramp["inputs_mv"][0] + step, ramp["inputs_mv"][-1] - step
-    inside = [index for index in range(SLICES) if low < trips[index] < high]
-    flips = measure.flip_points(ramp["inputs_mv"], ramp["bits"][inside].astype(int))
-    distances, worst, worst_index = measure.flip_distances(flips, [trips[index] for index in inside])
-    for index, distance in zip(inside, distances):
-        print(f"flip_distance_slice{index}_mv = {distance:.3f}")
-    outside = sorted(set(range(SLICES)) - set(inside))
-    print(f"ramp: slices not judged at the ends of the ramp: {' '.join(map(str, outside)) or 'none'}")
+    # Slices whose trip point lies within a step of the ramp's ends need not flip on it and are left out.
+    flips, worst, worst_index, skipped = measure.ramp_flips(ramp["inputs_mv"], ramp["bits"].astype(int),
+                                                            result["trimmed_mv"])
+    for index, distance, exact in flips:
+        print(f"flip_distance_slice{index}_mv = {distance:.3f}" + ("" if exact else "  (no flip on the ramp, a bound)"))
+    print(f"ramp: slices left out at the ends of the ramp: {' '.join(map(str, skipped)) or 'none'}")
     print(f"n_h: {' '.join(str(code) for code in ramp['n_h'])}")
     print(f"sigma_os_mv = {result['final']['sigma_os_mv']:.3f}")
     print(f"trim_inl_lsb = {result['final']['inl_lsb']:.4f}")
     print(f"flip_distance_max_mv = {worst:.3f}")
+    print(f"flip_distance_worst_slice = {worst_index}")
     print(f"macro_cpu_s = {ramp['cpu_s']:.1f}")
     print(f"bench_wall_s = {time.time() - started:.1f}")
     print(f"span_codes = {measure.span_codes(ramp['n_h'])}")

@@ -23,6 +23,10 @@ return valid codes within 200 ns of waking.
                                   DOUT[30:0] -> logic: capture, Wallace-tree ones adder, valid -> NH[4:0], VALID
 ```
 
+## Results
+
+RESULTS_TABLE
+
 ## Pins
 
 | pin | direction | function |
@@ -40,10 +44,6 @@ return valid codes within 200 ns of waking.
 A comparator k decides high when (VINP - VINN) - (REFkP - REFkN) exceeds its own offset, so its threshold is
 the differential reference of its line plus its offset. The ladder's taps lie at VCM + (k - 32) x 2 mV
 (VCM = 2/3 VREF). Code c selects tap 16 + c for CP and CN, 32 + c for UP and DN, and 32 - c for UN and DP.
-
-## Results
-
-RESULTS_TABLE
 
 ## Running it
 
