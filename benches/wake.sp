@@ -47,7 +47,7 @@ xlogic clock pd dout30 dout29 dout28 dout27 dout26 dout25 dout24 dout23 dout22 d
 
 .control
 .include mismatch_seed7.inc
-tran 0.2n 395n
+tran 0.2n 315n
 echo release_ns = 35
 set wr_singlescale
 set wr_vecnames

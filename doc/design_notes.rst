@@ -78,7 +78,10 @@ Macro run time
    The whole macro took about 2.9 CPU seconds a simulated nanosecond with the sparse solver and reltol of
    1e-4. The default reltol of 1e-3 brings it to about 1.8 s/ns. KLU saved another tenth, but it stopped
    the wake run at tt at 270 ns with a time step too small, every time, while the sparse solver ran
-   through, so the macro decks keep the sparse solver.
+   through, so the macro decks keep the sparse solver. At ss KLU failed at the first time point. With the
+   sparse solver the ss wake run took more than the 40 minutes it was given while the whole sign-off ran
+   on 8 cores, so the wake bench now has 90 minutes, the ramp bench 100, and the wake run stops at 315 ns,
+   which still leaves nine samples after the settled code.
 
 Operating point at ss
    The operating point of the bias with six buffers needed source stepping at ss, and with the ladder
