@@ -202,3 +202,11 @@ def test_bad_gain_and_method_fail():
         trim.trim(SPACED, gains={40: 1.0})
     with pytest.raises(trim.TrimError):
         trim.trim(SPACED, method="fold")
+
+
+def test_centre_codes_keep_the_common_mode():
+    tables = trim.nominal_tables()
+    assert trim.centre_codes(tables, 0.0)[:2] == (16, 16)
+    assert trim.centre_codes(tables, 4.0)[:2] == (17, 15)
+    assert trim.centre_codes(tables, -4.0)[:2] == (15, 17)
+    assert trim.centre_codes(tables, 4.0)[2] == pytest.approx(4.0)
