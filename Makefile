@@ -25,7 +25,7 @@ ramp: rtl
 	$(PYTHON) -m window_adc.ramp --corner $(CORNER) --seed $(SEED) --workers $(WORKERS)
 
 wake: rtl
-	$(SIGNOFF) sim signoff/adc.toml wake --corner $(CORNER_$(CORNER)) --out build/wake/$(CORNER)
+	$(SIGNOFF) sim signoff/adc.toml wake wake_early --corner $(CORNER_$(CORNER)) --out build/wake/$(CORNER)
 
 pytest:
 	$(PYTHON) -m pytest -q tests

@@ -1,4 +1,4 @@
-* wake-up from power-down
+* wake-up from power-down, PD released just after a rising clock edge
 .include ../spice/bias.spice
 .include ../spice/ladder.spice
 .include ../spice/refbuf.spice
@@ -9,48 +9,18 @@
 .include ../spice/slice.spice
 .include ../spice/adc_core.spice
 .include adc_logic_cosim.inc
-.option reltol=1e-3
+.include wake_macro.inc
 
-* supplies and bench reference
-vdda vdda 0 {vdd}
-vdd vdd 0 {vdd}
-vref vref_source 0 {vref}
-rref vref_source vref 10
-
-* clock running from the start, PD released while CLK is high
-vclock clock_source 0 pulse(0 {vdd} 10n 60p 60p 9.94n 20n)
-rclock clock_source clock 50
-vpd pd_source 0 pwl(0 {vdd} 35n {vdd} 35.1n 0)
+* PD released 0.2 ns after the rising edge at 30 ns, the latest phase: the synchroniser sees it one cycle later
+vpd pd_source 0 pwl(0 {vdd} 30.2n {vdd} 30.3n 0)
 rpd pd_source pd 50
-
-* input held at the window centre
-vinp inp_source 0 {vcm}
-vinn inn_source 0 {vcm}
-rinp inp_source inp 100
-rinn inn_source inn 100
-
-* macro with the codes and selects of the searched trim of seed 7 at tt
-* (CP 14, CN 17, UP 5, UN 5, DP 8, DN 7; slices 2, 7, 11, 13 and 23 on REFU, 8, 16, 17, 18 and 21 on REFD)
-xadc vdda 0 vref inp inn clock pd
-+ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vdd 0 0 vdd 0 0 0 0 0 vdd 0 vdd 0 vdd 0 0 0 0 0 0 vdd 0 0 0 vdd 0 0 0 0 vdd 0 0 vdd 0 0 0 0 0 0 0 0 0 vdd 0 0 0 0
-+ 0 vdd vdd vdd 0 vdd 0 0 0 vdd 0 0 vdd 0 vdd 0 0 vdd 0 vdd 0 vdd 0 0 0 0 0 vdd vdd vdd
-+ dout30 dout29 dout28 dout27 dout26 dout25 dout24 dout23 dout22 dout21 dout20 dout19 dout18 dout17 dout16 dout15 dout14 dout13 dout12 dout11 dout10 dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0
-+ adc_core
-xlogic clock pd dout30 dout29 dout28 dout27 dout26 dout25 dout24 dout23 dout22 dout21 dout20 dout19 dout18 dout17 dout16 dout15 dout14 dout13 dout12 dout11 dout10 dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 nh4 nh3 nh2 nh1 nh0 valid vdd 0 adc_logic_cosim
-
-* Start every latch decided, and drain the buffer outputs before release, because that is the worst power-down state.
-* The ladder taps sit at VREF and the bias gates at their rails by themselves while PD is high.
-.ic v(dout0)=0 v(dout1)=0 v(dout2)=0 v(dout3)=0 v(dout4)=0 v(dout5)=0 v(dout6)=0 v(dout7)=0 v(dout8)=0 v(dout9)=0 v(dout10)=0 v(dout11)=0 v(dout12)=0 v(dout13)=0 v(dout14)=0 v(dout15)=0 v(dout16)=0 v(dout17)=0 v(dout18)=0 v(dout19)=0 v(dout20)=0 v(dout21)=0 v(dout22)=0 v(dout23)=0 v(dout24)=0 v(dout25)=0 v(dout26)=0 v(dout27)=0 v(dout28)=0 v(dout29)=0 v(dout30)=0
-.ic v(xadc.refcp0)=0 v(xadc.refcn0)=0 v(xadc.refup0)=0 v(xadc.refun0)=0 v(xadc.refdp0)=0 v(xadc.refdn0)=0
-
-.save v(nh4) v(nh3) v(nh2) v(nh1) v(nh0) v(valid) v(clock) v(pd)
 
 .control
 .include mismatch_seed7.inc
-tran 0.2n 315n
-echo release_ns = 35
+tran 0.2n 357n
+echo release_ns = 30.2
 set wr_singlescale
 set wr_vecnames
-wrdata wake.txt v(clock) v(pd) v(nh4) v(nh3) v(nh2) v(nh1) v(nh0) v(valid)
+wrdata wake.txt v(clock) v(pd) v(inp) v(inn) v(nh4) v(nh3) v(nh2) v(nh1) v(nh0) v(valid)
 .endc
 .end

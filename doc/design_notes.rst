@@ -76,12 +76,13 @@ Figures split by ngspice notes
 
 Macro run time
    The whole macro took about 2.9 CPU seconds a simulated nanosecond with the sparse solver and reltol of
-   1e-4. The default reltol of 1e-3 brings it to about 1.8 s/ns. KLU saved another tenth, but it stopped
-   the wake run at tt at 270 ns with a time step too small, every time, while the sparse solver ran
-   through, so the macro decks keep the sparse solver. At ss KLU failed at the first time point. With the
-   sparse solver the ss wake run took more than the 40 minutes it was given while the whole sign-off ran
-   on 8 cores, so the wake bench now has 90 minutes, the ramp bench 100, and the wake run stops at 315 ns,
-   which still leaves nine samples after the settled code.
+   1e-4. The default reltol of 1e-3 brings it to about 1.8 s/ns at tt. KLU saved only a tenth at tt, and an
+   earlier wake deck stopped with it at tt at 270 ns with a time step too small, so the macro decks first
+   kept the sparse solver. At ss that was the wrong choice: the ss ramp and wake ran past 100 and 90 minutes
+   in the sign-off. Timed alone on the ss ramp deck, 130 ns took 196 CPU seconds with KLU (1.2 s/ns, of which
+   nine tenths is device evaluation) while the sparse solver had not finished after 12 minutes, so at ss
+   its matrix work, not the devices, set the pace. The macro decks now use KLU at every corner; the wake
+   decks, 357 ns long, ran through with it at tt, ss and ff in 9 to 11 minutes each, six at once.
 
 Operating point at ss
    The operating point of the bias with six buffers needed source stepping at ss, and with the ladder
@@ -129,6 +130,23 @@ VALID one cycle early at ss
    With VALID four cycles after the release, the wake run at ss flagged one code two codes off the settled
    one, 120 ns after release, because the references were still settling. VALID now rises five cycles after
    the release, which gives a wake time of 140 ns.
+
+A wake bench at zero input
+   The wake bench held the input at zero. While PD is high every tap sits at VREF, so the shifted lines wake
+   with no shift at all: at zero input the five REFU slices then decide high and the five REFD slices low,
+   where settled they decide the other way, and the two errors cancel in n_H. The bench could not see the
+   shifts settle. Its input now alternates between +0.7 and -0.7 sigma_OS (plus and minus 20.3 mV) from one
+   conversion to the next, and each level has its own settled code. At ss the positive level read 26 against
+   a settled 29, 60 ns after the release, which the zero-input bench could not have shown.
+
+VALID at the earliest release phase
+   VALID counts clock edges, but the references settle in time from the release, so VALID set from a
+   release 5 ns after a rising edge would flag codes a cycle early when PD falls just before the
+   synchroniser's edge. A second wake bench, ``wake_early``, releases PD 0.2 ns before a rising edge, and
+   ``wake`` now releases it 0.2 ns after one, the latest phase. At tt, ss and ff neither flagged a code more
+   than 1 code off, with VALID five cycles after the release; at ss the last wrong code came one cycle
+   before the first VALID of the earliest phase, so four cycles would not do. Both counts of such codes are
+   rows of the project's configuration (``wake_valid_codes``, ``wake_early_valid_codes``, at most 0).
 
 Flip points of moved slices at ff
    On the macro's ramp at ff the slices on REFU flipped up to 8 mV above their bisected trip points and

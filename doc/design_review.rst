@@ -57,8 +57,8 @@ signoff/pending.
      - The bias start-up charges the mirror gates hard at PD release, PD opens only the ladder's bottom
        switch so the taps sit at VREF, the logic captures on the falling edge with a latency of 1.5
        cycles, and the wake bench starts from the worst power-down state.
-     - Run: ``wake`` at each corner from the worst power-down state (taps at VREF, bias gates at their
-       rails, buffer outputs drained), and ``bias_start`` with all six buffers on VBN.
+     - Run: ``wake`` and ``wake_early`` at each corner from the worst power-down state (taps at VREF, bias
+       gates at their rails, buffer outputs drained), and ``bias_start`` with all six buffers on VBN.
    * - R7
      - medium (stretch)
      - The logic alone takes 70 to 90 ns of the 100 ns stretch.
@@ -75,6 +75,53 @@ signoff/pending.
      - The macro holds about 2,700 PSP devices, so an ss ramp may run past CI's aim.
      - Tree muxes kept, the default relative tolerance in the macro decks, five ss cycles timed before the
        first full run, and each macro run's CPU time printed.
-     - Run: five ss cycles of the macro took 232 CPU seconds (110 ns from the operating point, with KLU,
-       which the macro decks have since dropped) before the first full run. The ramp bench prints
-       ``macro_cpu_s``, and the README records the macro CPU times and the CI wall time.
+     - Run: five ss cycles of the macro took 232 CPU seconds (110 ns from the operating point, with KLU)
+       before the first full run. The macro decks use KLU, without which the ss ramp and wake ran past
+       their time-outs. The ramp bench prints ``macro_cpu_s``, and the README records the macro CPU times
+       and the CI wall time.
+
+Second review
+-------------
+
+A second reading of the plan and the specification gave three more cases. Each held for the plan as
+written; the table says what the design does about it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 30 30 26
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run, and state
+   * - S1
+     - high
+     - A wake bench at zero input cannot see the shifted lines settle: in power-down the taps sit at VREF,
+       so REFU and REFD start with no shift, and at zero input the REFU slices' errors cancel those of
+       the REFD slices in n_H.
+     - The wake benches' input alternates between +0.7 and -0.7 sigma_OS of seed 7's trim, one level a
+       conversion, and each level is held to its own settled code.
+     - Run: ``wake`` and ``wake_early`` at tt, ss and ff; at ss the positive level read 3 codes off 60 ns
+       after the release, and the tests of ``window_adc.wake`` check the alternating case in both orders.
+   * - S2
+     - high
+     - VALID counts cycles, but the references settle in time from the release, so a count set at one
+       release phase flags unsettled codes at another.
+     - ``wake_early`` releases PD just before the synchroniser's edge, where VALID comes soonest, and
+       ``wake`` just after one, where the wake time is longest. Both count the VALID codes more than 1 code
+       off the settled code, as the project's rows ``wake_valid_codes`` and ``wake_early_valid_codes``
+       (at most 0).
+     - Run: none flagged at tt, ss or ff with VALID five cycles after the release; the wake time is
+       144.8 ns at the latest phase and 125.2 ns at the earliest, at all three corners.
+   * - S3
+     - medium
+     - Five-bit codes reach 32 of the 65 taps of VCM plus and minus 64 mV; shared taps give too little range
+       and every second tap too coarse a step.
+     - Already so in the ladder: each tap mux has its own 32 taps at the 2 mV pitch, CP and CN from
+       VCM - 32 to VCM + 30 mV, UP and DN from VCM to VCM + 62 mV, UN and DP from VCM to VCM - 62 mV.
+       The README's pin table gives the map.
+     - Run: in every trim ``window_adc.levels`` simulates the six buffers' outputs over all 32 codes and
+       stops unless each line steps by 0.5 to 4 mV a code in its own direction; the trim reads its shifts
+       from that table.
+

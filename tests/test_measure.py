@@ -119,9 +119,12 @@ def test_wake_time_and_early_codes():
 
 def test_wake_with_given_settled_code():
     times, codes, valid = wake_samples()
-    wake, early = measure.wake_ns(times, codes, valid, release=10e-9, settled=13)
-    assert wake == pytest.approx(210.0)
-    assert early == 2
+    wake, early = measure.wake_ns(times, codes, valid, release=10e-9, settled=15)
+    assert wake == pytest.approx(110.0)
+    assert early == 1
+    # a run whose tail does not hold the given code is too short to tell
+    with pytest.raises(measure.MeasureError):
+        measure.wake_ns(times, codes, valid, release=10e-9, settled=13)
 
 
 def test_wake_when_valid_is_late():
@@ -142,6 +145,43 @@ def test_wake_fails_without_settling():
         measure.wake_ns(times[:-1], codes, valid, release=10e-9)
     with pytest.raises(measure.MeasureError):
         measure.wake_ns(times, codes, valid, release=200e-9)
+
+
+def alternating_samples(settle_even, settle_odd):
+    """Twenty-four samples 20 ns apart of an input alternating between two levels, PD released at 10 ns.
+
+    The even samples settle at code 24 from index settle_even, the odd ones at code 8 from index settle_odd;
+    every code before is at least 4 codes off its level's settled code.
+    """
+    times = [20e-9 * index for index in range(24)]
+    codes = []
+    for index in range(24):
+        settled, start = (24, settle_even) if index % 2 == 0 else (8, settle_odd)
+        codes.append(settled if index >= start else (settled - 6 if index % 4 < 2 else settled + 4))
+    valid = [0] * 5 + [1] * 19
+    return times, codes, valid
+
+
+@pytest.mark.parametrize("settle_even, settle_odd, expected", [(8, 13, 230.0), (14, 7, 250.0)])
+def test_wake_takes_the_later_level_of_an_alternating_input(settle_even, settle_odd, expected):
+    times, codes, valid = alternating_samples(settle_even, settle_odd)
+    wake, early = measure.wake_ns(times, codes, valid, release=10e-9, pattern=2)
+    assert wake == pytest.approx(expected)
+    late_codes = [index for index in range(5, 24) if index < (settle_even if index % 2 == 0 else settle_odd)]
+    assert early == len(late_codes)
+
+
+def test_wake_alternating_needs_its_pattern():
+    times, codes, valid = alternating_samples(8, 13)
+    # taken as one level, codes 16 apart never settle
+    with pytest.raises(measure.MeasureError):
+        measure.wake_ns(times, codes, valid, release=10e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.wake_ns(times, codes, valid, release=10e-9, pattern=2, settled=[24])
+    with pytest.raises(measure.MeasureError):
+        measure.wake_ns(times, codes, valid, release=10e-9, pattern=0)
+    wake, early = measure.wake_ns(times, codes, valid, release=10e-9, pattern=2, settled=[24, 8])
+    assert wake == pytest.approx(230.0)
 
 
 def test_read_wrdata_pairs():

@@ -11,11 +11,45 @@ from window_adc import measure, wake
 CASES = Path(__file__).parent / "cases"
 
 
-def wake_folder(tmp_path, waveforms="wake_waveforms.txt", log="wake_run.log"):
+def wake_folder(tmp_path, waveforms="wake_waveforms.txt", log="wake_run.log", held_input=True):
+    """A run folder from the cases; held_input adds a fixed input, which the fixed-input case lacks."""
     if waveforms:
         shutil.copy(CASES / waveforms, tmp_path / "wake.txt")
+        if held_input:
+            lines = (CASES / waveforms).read_text().splitlines()
+            words = [line.split() for line in lines]
+            rows = [row[:3] + (["inp", "inn"] if index == 0 else ["0.61", "0.59"]) + row[3:]
+                    for index, row in enumerate(words)]
+            (tmp_path / "wake.txt").write_text("\n".join(" ".join(row) for row in rows) + "\n")
     if log:
         shutil.copy(CASES / log, tmp_path / "run.log")
+    return tmp_path
+
+
+def alternating_folder(tmp_path, settle_even, settle_odd, valid_from, release_ns=30.2):
+    """Waveforms of a run whose input alternates, +10 mV at the edges 10, 50, 90 ns ... and -10 mV between.
+
+    Rising edges at 10 + 20 k ns; n_H changes 2 ns after each edge. The samples of the positive level
+    settle at code 26 from sample settle_even, those of the negative level at code 5 from settle_odd;
+    earlier codes lie 4 codes off. VALID rises with sample valid_from.
+    """
+    step, edges = 0.25, 10.0 + 20.0 * np.arange(18)
+    time = np.arange(0.0, 357.0 + step / 2, step)
+    clock = np.where(((time - 10.0) % 20.0 < 10.0) & (time >= 10.0), 1.2, 0.0)
+    positive = ((time + 15.0) // 20.0) % 2 == 1
+    inp = np.where(positive, 0.605, 0.595)
+    pd = np.where(time < release_ns, 1.2, 0.0)
+    codes, flags = np.zeros_like(time, dtype=int), np.zeros_like(time)
+    for index, edge in enumerate(edges):
+        settled, start = (26, settle_even) if index % 2 == 0 else (5, settle_odd)
+        code = settled if index >= start else settled - 4
+        codes[time >= edge + 2.0] = code
+        flags[time >= edge + 2.0] = 1.2 if index >= valid_from else 0.0
+    bits = [((codes >> bit) & 1) * 1.2 for bit in range(4, -1, -1)]
+    table = np.column_stack([time * 1e-9, clock, pd, inp, 1.2 - inp, *bits, flags])
+    names = "time clock pd inp inn nh4 nh3 nh2 nh1 nh0 valid"
+    np.savetxt(tmp_path / "wake.txt", table, fmt="%.6g", header=names, comments="")
+    (tmp_path / "run.log").write_text(f"release_ns = {release_ns}\n")
     return tmp_path
 
 
@@ -37,7 +71,7 @@ def test_wake_time_known_answer(tmp_path):
     # within a code of 12, and the valid 20 at 114.75 ns is early.
     figures = wake.wake_figures(wake_folder(tmp_path), 1.2)
     wake_time, early, settled = figures[:3]
-    assert settled == 12
+    assert settled == [12]
     assert wake_time == pytest.approx(99.75, abs=0.01)
     assert early == 1
 
@@ -57,3 +91,40 @@ def test_garbled_waveforms_fail(tmp_path):
     shutil.copy(CASES / "wrdata_garbled.txt", tmp_path / "wake.txt")
     with pytest.raises(measure.MeasureError):
         wake.wake_figures(wake_folder(tmp_path, waveforms=None), 1.2)
+
+
+def test_waveforms_without_the_input_fail(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        wake.wake_figures(wake_folder(tmp_path, held_input=False), 1.2)
+
+
+@pytest.mark.parametrize("settle_even, settle_odd, wake_time", [
+    # the later level sets the time: the sample of edge 10 + 20 k ns is read at 15 + 20 k ns
+    (8, 11, 15.0 + 20.0 * 10 - 30.2),
+    (12, 7, 15.0 + 20.0 * 11 - 30.2),
+])
+def test_alternating_input_known_answer(tmp_path, settle_even, settle_odd, wake_time):
+    folder = alternating_folder(tmp_path, settle_even, settle_odd, valid_from=6)
+    figures = wake.wake_figures(folder, 1.2)
+    assert figures[0] == pytest.approx(wake_time, abs=0.3)
+    assert figures[2] == [26, 5]
+    # valid samples from 6 on, before each level settles
+    late = [index for index in range(6, 18) if index < (settle_even if index % 2 == 0 else settle_odd)]
+    assert figures[1] == len(late)
+
+
+def test_alternating_input_with_late_valid(tmp_path):
+    folder = alternating_folder(tmp_path, 8, 11, valid_from=13)
+    wake_time, early = wake.wake_figures(folder, 1.2)[:2]
+    assert wake_time == pytest.approx(15.0 + 20.0 * 13 - 30.2, abs=0.3)
+    assert early == 0
+
+
+def test_input_pattern():
+    assert wake.input_pattern([1, 1, 1]) == 1
+    assert wake.input_pattern([1, -1, 1, -1]) == 2
+    assert wake.input_pattern([-1, 1, -1]) == 2
+    with pytest.raises(measure.MeasureError):
+        wake.input_pattern([1, -1, -1, 1])
+    with pytest.raises(measure.MeasureError):
+        wake.input_pattern([1])

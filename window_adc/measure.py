@@ -123,9 +123,11 @@ def mean_current(times, currents, start, stop):
     return float(area / (stop - start))
 
 
-def wake_ns(times, n_h, valid, release, settled=None, tail=SETTLE_TAIL):
+def wake_ns(times, n_h, valid, release, settled=None, tail=SETTLE_TAIL, pattern=1):
     """Time in ns from PD release to the first VALID code after which n_H stays within 1 code of the settled code.
 
+    The input may repeat a pattern of `pattern` levels, one a sample; each level then has its own settled
+    code, the median of its last `tail` samples, or `settled` gives them, one a level in sample order.
     Returns the wake time and the count of early valid codes, VALID samples after release whose code lies
     outside that band.
     """
@@ -136,13 +138,25 @@ def wake_ns(times, n_h, valid, release, settled=None, tail=SETTLE_TAIL):
         raise MeasureError(f"{time.size} times, {values.size} codes and {flags.size} VALID samples")
     if np.any((flags != 0) & (flags != 1)):
         raise MeasureError("VALID holds a value that is not 0 or 1")
+    if int(pattern) != pattern or pattern < 1:
+        raise MeasureError(f"an input pattern of {pattern} levels")
+    pattern = int(pattern)
     after = time > release
-    if after.sum() < tail:
-        raise MeasureError(f"fewer than {tail} samples after the release")
+    if after.sum() < tail * pattern:
+        raise MeasureError(f"fewer than {tail * pattern} samples after the release")
+
+    # each sample's level in the pattern, and that level's settled code
+    level = np.arange(values.size) % pattern
     if settled is None:
-        settled = float(np.median(values[after][-tail:]))
-    within = np.abs(values - settled) <= 1
+        settled = [float(np.median(values[after & (level == index)][-tail:])) for index in range(pattern)]
+    settled = numbers(np.atleast_1d(settled), "settled code", pattern)
+    if settled.size != pattern:
+        raise MeasureError(f"{settled.size} settled codes for a pattern of {pattern} levels")
+    within = np.abs(values - settled[level]) <= 1
     stays = np.flip(np.cumprod(np.flip(within))).astype(bool)
+    # The settled codes must hold over the whole tail they come from, or the run is too short to tell.
+    if not stays[-tail * pattern:].all():
+        raise MeasureError(f"the code is not settled over the last {tail * pattern} samples")
     candidates = np.flatnonzero(after & (flags == 1) & stays)
     if candidates.size == 0:
         raise MeasureError("no valid code settles after the release")

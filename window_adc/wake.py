@@ -1,4 +1,4 @@
-"""Wake-up time from the wake bench's waveforms."""
+"""Wake-up time from the wake benches' waveforms."""
 
 import os
 import sys
@@ -9,6 +9,8 @@ import numpy as np
 from . import measure
 
 BITS = ["nh4", "nh3", "nh2", "nh1", "nh0"]
+# samples a level that give its settled code: three of each level of an alternating input, five of a fixed one
+TAIL = {1: measure.SETTLE_TAIL, 2: 3}
 
 
 def clock_edges(time, clock, threshold):
@@ -20,23 +22,43 @@ def clock_edges(time, clock, threshold):
     return time[rising] + (threshold - clock[rising]) / (clock[rising + 1] - clock[rising]) * (time[rising + 1] - time[rising])
 
 
+def input_pattern(signs):
+    """Levels in the input's repeating pattern, from its sign at each decision: 1 if fixed, 2 if alternating."""
+    signs = np.asarray(signs)
+    if signs.size < 2:
+        raise measure.MeasureError("fewer than two decisions")
+    if np.all(signs == signs[0]):
+        return 1
+    if np.all(signs[1:] == -signs[:-1]):
+        return 2
+    raise measure.MeasureError("the input neither holds nor alternates from one conversion to the next")
+
+
 def wake_figures(folder, vdd):
-    """Wake time in ns, the count of early valid codes and the settled code, from wake.txt and run.log."""
+    """Wake time in ns, the count of early valid codes and the settled codes, from wake.txt and run.log."""
     folder = Path(folder)
     release = measure.read_figures(folder / "run.log", "release_ns")["release_ns"] * 1e-9
-    data = measure.read_wrdata(folder / "wake.txt", ["clock", "pd", *BITS, "valid"])
+    data = measure.read_wrdata(folder / "wake.txt", ["clock", "pd", "inp", "inn", *BITS, "valid"])
     half = vdd / 2
 
-    # sample n_H and VALID a quarter period after each rising edge
+    # sample n_H and VALID a quarter period after each rising edge, and the input at each edge
     edges = clock_edges(data["time"], data["clock"], half)
     if edges.size < 2:
         raise measure.MeasureError("fewer than two clock edges")
     samples = edges + np.median(np.diff(edges)) / 4
-    samples = samples[samples < data["time"][-1]]
+    keep = samples < data["time"][-1]
+    samples, edges = samples[keep], edges[keep]
+    pattern = input_pattern(np.sign(np.interp(edges, data["time"], data["inp"] - data["inn"])))
     n_h = measure.sample_codes(data, BITS, samples, half)
     valid = (np.interp(samples, data["time"], data["valid"]) > half).astype(int)
-    wake, early = measure.wake_ns(samples, n_h, valid, release)
-    return wake, early, int(np.median(n_h[-measure.SETTLE_TAIL:])), n_h, valid
+    tail = TAIL[pattern]
+    wake, early = measure.wake_ns(samples, n_h, valid, release, tail=tail, pattern=pattern)
+
+    # the settled code of each level, in the order of the samples
+    after = samples > release
+    level = np.arange(n_h.size) % pattern
+    settled = [int(np.median(n_h[after & (level == index)][-tail:])) for index in range(pattern)]
+    return wake, early, settled, n_h, valid
 
 
 def main():
@@ -47,7 +69,7 @@ def main():
     wake, early, settled, n_h, valid = wake_figures(folder, vdd)
     print(f"n_h: {' '.join(map(str, n_h))}")
     print(f"valid: {' '.join(map(str, valid))}")
-    print(f"settled_code = {settled}")
+    print(f"settled codes: {' '.join(map(str, settled))}")
     print(f"early_valid_codes = {early}")
     print(f"wake_ns = {wake:.2f}")
 

@@ -70,7 +70,18 @@ in `signoff/pending`.
 
 A comparator k decides high when (VINP - VINN) - (REFkP - REFkN) exceeds its own offset, so its threshold is
 the differential reference of its line plus its offset. The ladder's taps lie at VCM + (k - 32) x 2 mV
-(VCM = 2/3 VREF). Code c selects tap 16 + c for CP and CN, 32 + c for UP and DN, and 32 - c for UN and DP.
+(VCM = 2/3 VREF), and each tap mux reaches its own 32 of the 65 taps, so every line has the full range at the
+2 mV pitch:
+
+| buffer inputs | code c (0 to 31) selects tap | tap voltage | range |
+|---|---|---|---|
+| CP, CN | 16 + c | VCM - 32 mV + 2c mV | VCM - 32 mV to VCM + 30 mV |
+| UP, DN | 32 + c | VCM + 2c mV | VCM to VCM + 62 mV |
+| UN, DP | 32 - c | VCM - 2c mV | VCM to VCM - 62 mV |
+
+UN and DP count away from VCM, so that on both shifted lines a larger code is a larger shift: REFU is
+UP - UN = 2 (c_UP + c_UN) mV, up to 124 mV, REFD is DP - DN = -2 (c_DP + c_DN) mV, and REFC is
+CP - CN = 2 (c_CP - c_CN) mV.
 
 ## Running it
 
@@ -94,7 +105,7 @@ specification not yet built, each with its reason.
 | `make thresholds CORNER=ss SEED=7` | bisects each slice's trip point to 0.1 mV in a single-slice bench, in parallel | build/thresholds/ |
 | `make trim SEED=7` | reference levels, trip points, searched trim, moved slices bisected again, codes chosen again | build/trim/ |
 | `make ramp` | trim, then the whole trimmed macro with the logic co-simulated on a 40-cycle ramp | build/ramp/ |
-| `make wake` | PD released mid-conversion from the worst power-down state | build/wake/ |
+| `make wake` | PD released from the worst power-down state just after (`wake`) and just before (`wake_early`) a rising clock edge, with the input alternating between +0.7 and -0.7 sigma_OS | build/wake/ |
 | `make test` | pytest, then the whole sign-off | build/signoff/ |
 
 `CORNER` is tt, ss or ff (default tt), `SEED` the mismatch seed (default 7) and `WORKERS` the number of
@@ -113,13 +124,14 @@ test checks that it is current.
 
 ## Run time
 
-The whole macro holds about 2,700 PSP devices and is simulated with ngspice's sparse solver at a relative
-tolerance of 1e-3, at about 1.5 to 2 CPU seconds a simulated nanosecond on one thread. Five ss cycles
-from the operating point took 232 CPU seconds before the first full run. In the sign-off run above the
-macro part of the ramp bench took 1,628 CPU seconds at tt and 1,461 at ff (each bench, trim included,
-about 37 minutes of wall time), and the whole `make test` took about 61 minutes of wall time on 8 cores,
-of which the ss ramp and wake were cut off by their time-outs. Expect the full run to take about 80
-minutes, with the ss ramp the longest bench.
+The whole macro holds about 2,700 PSP devices. Its decks use ngspice's KLU solver at a relative tolerance of
+1e-3, at about 1.2 to 1.5 CPU seconds a simulated nanosecond on one thread; nine tenths of that is device
+evaluation. At ss the sparse solver was more than five times slower, which is why the ss ramp and wake ran
+past their time-outs in earlier sign-off runs (see doc/design_notes.rst). Five ss cycles from the operating
+point took 232 CPU seconds before the first full run. Run alone with the trims of an earlier sign-off run
+(`python3 -m window_adc.ramp --trim`, three at once on 8 cores), the macro part of the ramp took 1,333 CPU
+seconds at tt, 1,433 at ss and 1,238 at ff, and gave the same span, code drops and current as the sparse
+solver at tt and ff. Each wake run of 357 ns took 9 to 11 minutes, six at once.
 
 The package list is numpy and pytest. scipy and klayout, which the specification also names, come with
 the model and the slice layout.
