@@ -26,33 +26,38 @@ return valid codes within 200 ns of waking.
 ## Results
 
 Every figure below comes from the schematic (no block is drawn yet), from one `signoff run signoff/adc.toml`
-in a fresh clone of commit ad7ca31 on 8 cores, with mismatch seed 7 where the seed's draw is used. The limits
-are the specification's. In that run the ss ramp and the ss wake ran past the time-outs they then had (60 and
-40 minutes), so their ss figures are missing; the time-outs are now 100 and 90 minutes.
+in a fresh clone of commit 98863e0 on 8 cores (`.ci/run`, 36 minutes), with mismatch seed 7 where the seed's
+draw is used. The limits are the specification's, except the last three wake rows, which are the project's.
+That run ended SIGNOFF OPEN, with only the model's and the logic's rows open.
 
 | row | limit | tt, 1.2 V, 27 C | ss, 1.08 V, -40 C | ff, 1.32 V, 105 C |
 |---|---|---|---|---|
-| conversion_span, trimmed macro on a 40-cycle ramp across plus and minus sigma_OS | 28 codes or more | 29 | timed out | 28 |
+| conversion_span, trimmed macro on a 40-cycle ramp across plus and minus sigma_OS | 28 codes or more | 29 | 30 | 28 |
 | conversion_monotonic, sum of code decreases on the ramp | 0 | 0 | | |
 | active_current, mean VDDA current at 50 MS/s, logic excluded | 5.5 mA or less | 0.99 mA | | |
-| wake, PD release to the first valid code that stays within 1 code | 200 ns or less | 140 ns | timed out | 140 ns |
-| wake_100ns (stretch) | 100 ns or less | 140 ns, missed | timed out | 140 ns, missed |
+| wake, PD released just after a rising edge, to the first valid code that stays within 1 code | 200 ns or less | 144.8 ns | 144.8 ns | 144.8 ns |
+| wake_100ns (stretch) | 100 ns or less | 144.8 ns, missed | 144.8 ns, missed | 144.8 ns, missed |
 | pd_current, VDDA plus VREF in power-down, clock stopped | 10 uA or less | | | 3.0 uA |
 | slice_resolve, 1 mV beyond the slice's own trip point | 4 ns or less | | 2.21 ns | |
 | slice_resolve_mismatch, worst of 10 samples | 4 ns or less | | 2.44 ns | |
 | offset_spread, sigma of the trip point over 30 samples | 20 to 40 mV | 31.4 mV | | |
 | buffer_phase_margin, worse of no slice and 31 slices on the line | 50 degrees or more | 57.0 | 62.6 | 52.3 |
 | bias_startup, later of supply ramp and PD release to 5% | 100 ns or less | 25.3 ns | 58.4 ns | 26.9 ns |
+| wake_early, PD released just before a rising edge | 200 ns or less | 125.2 ns | 125.2 ns | 125.2 ns |
+| wake_valid_codes and wake_early_valid_codes, VALID codes more than 1 code off | 0 | 0, 0 | 0, 0 | 0, 0 |
 | model_agreement, sndr_yield, osdm_gain | | not built | not built | not built |
 
-The ramp bench also prints the trim (sigma_OS of seed 7 is 29.0 mV at tt and 30.3 mV at ff), the gain ratio
-of each moved slice, and for each slice the distance between its flip on the macro's ramp and its bisected
-trip point (at most 2.1 mV at tt and 7.9 mV at ff, where the slices on the shifted lines flip late or early;
-see doc/design_notes.rst). At ff the ramp draws 1.55 mA and has no code decrease. An earlier `signoff sim`
-of the ss ramp, before the last changes to the logic's reset and the trim's span target, stopped on its
-VALID check; its waveforms, read again by hand, span 30 codes with no decrease at 0.59 mA. An earlier
-`signoff sim` of the ss wake, with KLU and VALID four cycles after the release, gave 140 ns. The logic's and the model's rows stand
-in `signoff/pending`.
+The wake benches start from the worst power-down state, with the input alternating between +0.7 and -0.7
+sigma_OS (plus and minus 20.3 mV) from one conversion to the next, so that unsettled shifts on REFU and REFD
+show on both sides of the window; at zero input their errors cancel. VALID, five cycles after the
+synchronised release, sets both wake times; at ss the last code more than 1 code off came one cycle before
+the first VALID of the earliest release phase.
+
+The ramp bench also prints the trim (sigma_OS of seed 7 is 29.0 mV at tt, 26.6 mV at ss and 30.3 mV at ff),
+the gain ratio of each moved slice, and for each slice the distance between its flip on the macro's ramp and
+its bisected trip point (at most 2.1 mV at tt, 1.5 mV at ss and 7.9 mV at ff, where the slices on the shifted
+lines flip late or early; see doc/design_notes.rst). The ramp has no code decrease at any corner and draws
+0.59 mA at ss and 1.55 mA at ff. The logic's and the model's rows stand in `signoff/pending`.
 
 ## Pins
 
@@ -128,10 +133,9 @@ The whole macro holds about 2,700 PSP devices. Its decks use ngspice's KLU solve
 1e-3, at about 1.2 to 1.5 CPU seconds a simulated nanosecond on one thread; nine tenths of that is device
 evaluation. At ss the sparse solver was more than five times slower, which is why the ss ramp and wake ran
 past their time-outs in earlier sign-off runs (see doc/design_notes.rst). Five ss cycles from the operating
-point took 232 CPU seconds before the first full run. Run alone with the trims of an earlier sign-off run
-(`python3 -m window_adc.ramp --trim`, three at once on 8 cores), the macro part of the ramp took 1,333 CPU
-seconds at tt, 1,433 at ss and 1,238 at ff, and gave the same span, code drops and current as the sparse
-solver at tt and ff. Each wake run of 357 ns took 9 to 11 minutes, six at once.
+point took 232 CPU seconds before the first full run. In the sign-off run above, the macro part of the ramp
+bench took 1,233 CPU seconds at tt, 1,338 at ss and 1,142 at ff, and each ramp bench, trim included, 30 to 34
+minutes of wall time; the whole `.ci/run` took 36 minutes of wall time on 8 cores.
 
 The package list is numpy and pytest. scipy and klayout, which the specification also names, come with
 the model and the slice layout.
