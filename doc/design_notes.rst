@@ -79,10 +79,12 @@ Macro run time
    1e-4. The default reltol of 1e-3 brings it to about 1.8 s/ns at tt. KLU saved only a tenth at tt, and an
    earlier wake deck stopped with it at tt at 270 ns with a time step too small, so the macro decks first
    kept the sparse solver. At ss that was the wrong choice: the ss ramp and wake ran past 100 and 90 minutes
-   in the sign-off. Timed alone on the ss ramp deck, 130 ns took 196 CPU seconds with KLU (1.2 s/ns, of which
-   nine tenths is device evaluation) while the sparse solver had not finished after 12 minutes, so at ss
-   its matrix work, not the devices, set the pace. The macro decks now use KLU at every corner; the wake
-   decks, 357 ns long, ran through with it at tt, ss and ff in 9 to 11 minutes each, six at once.
+   in the sign-off. Timed alone (schematic, ngspice on the ss ramp deck of the sign-off run of commit
+   ad7ca31, cut to 130 ns), it took 196 CPU seconds with KLU (1.2 s/ns, of which nine tenths is device
+   evaluation) while the sparse solver had not finished after 12 minutes, so at ss its matrix work, not the
+   devices, set the pace. The macro decks now use KLU at every corner; in ``signoff sim --schematic`` the
+   wake decks, 357 ns long, ran through with it at tt, ss and ff in 9 to 11 minutes each, six at once, and
+   the sign-off run of commit 98863e0 ran every macro deck through.
 
 Operating point at ss
    The operating point of the bias with six buffers needed source stepping at ss, and with the ladder
@@ -137,14 +139,21 @@ A wake bench at zero input
    where settled they decide the other way, and the two errors cancel in n_H. The bench could not see the
    shifts settle. Its input now alternates between +0.7 and -0.7 sigma_OS (plus and minus 20.3 mV) from one
    conversion to the next, and each level has its own settled code. At ss the positive level read 26 against
-   a settled 29, 60 ns after the release, which the zero-input bench could not have shown.
+   a settled 29, 60 ns after the release (schematic, sign-off run of commit 98863e0), which the zero-input
+   bench could not have shown.
+
+A wake time from an unsettled tail
+   The wake measurement took the median of the last samples as the settled code without checking that the
+   samples held it. Given an alternating input as one level, it settled on one of the two codes and gave the
+   last sample as the wake time. It now fails unless every sample of the tail lies within 1 code of its
+   level's settled code, so a run too short to settle is an error, not a figure.
 
 VALID at the earliest release phase
    VALID counts clock edges, but the references settle in time from the release, so VALID set from a
    release 5 ns after a rising edge would flag codes a cycle early when PD falls just before the
    synchroniser's edge. A second wake bench, ``wake_early``, releases PD 0.2 ns before a rising edge, and
    ``wake`` now releases it 0.2 ns after one, the latest phase. At tt, ss and ff neither flagged a code more
-   than 1 code off, with VALID five cycles after the release; at ss the last wrong code came one cycle
+   than 1 code off, with VALID five cycles after the release (schematic, sign-off run of commit 98863e0); at ss the last wrong code came one cycle
    before the first VALID of the earliest phase, so four cycles would not do. Both counts of such codes are
    rows of the project's configuration (``wake_valid_codes``, ``wake_early_valid_codes``, at most 0).
 

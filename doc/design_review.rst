@@ -102,8 +102,9 @@ written; the table says what the design does about it.
        the REFD slices in n_H.
      - The wake benches' input alternates between +0.7 and -0.7 sigma_OS of seed 7's trim, one level a
        conversion, and each level is held to its own settled code.
-     - Run: ``wake`` and ``wake_early`` at tt, ss and ff; at ss the positive level read 3 codes off 60 ns
-       after the release, and the tests of ``window_adc.wake`` check the alternating case in both orders.
+     - Run: ``wake`` and ``wake_early`` at tt, ss and ff (schematic, sign-off run of commit 98863e0); at ss
+       the positive level read 3 codes off 60 ns after the release, and the tests of ``window_adc.wake``
+       check the alternating case in both orders.
    * - S2
      - high
      - VALID counts cycles, but the references settle in time from the release, so a count set at one
@@ -113,7 +114,8 @@ written; the table says what the design does about it.
        off the settled code, as the project's rows ``wake_valid_codes`` and ``wake_early_valid_codes``
        (at most 0).
      - Run: none flagged at tt, ss or ff with VALID five cycles after the release; the wake time is
-       144.8 ns at the latest phase and 125.2 ns at the earliest, at all three corners.
+       144.8 ns at the latest phase and 125.2 ns at the earliest, at all three corners (schematic, sign-off
+       run of commit 98863e0).
    * - S3
      - medium
      - Five-bit codes reach 32 of the 65 taps of VCM plus and minus 64 mV; shared taps give too little range

@@ -13,14 +13,13 @@ CASES = Path(__file__).parent / "cases"
 
 def wake_folder(tmp_path, waveforms="wake_waveforms.txt", log="wake_run.log", held_input=True):
     """A run folder from the cases; held_input adds a fixed input, which the fixed-input case lacks."""
-    if waveforms:
+    if waveforms and not held_input:
         shutil.copy(CASES / waveforms, tmp_path / "wake.txt")
-        if held_input:
-            lines = (CASES / waveforms).read_text().splitlines()
-            words = [line.split() for line in lines]
-            rows = [row[:3] + (["inp", "inn"] if index == 0 else ["0.61", "0.59"]) + row[3:]
-                    for index, row in enumerate(words)]
-            (tmp_path / "wake.txt").write_text("\n".join(" ".join(row) for row in rows) + "\n")
+    elif waveforms:
+        words = [line.split() for line in (CASES / waveforms).read_text().splitlines()]
+        rows = [row[:3] + (["inp", "inn"] if index == 0 else ["0.61", "0.59"]) + row[3:]
+                for index, row in enumerate(words)]
+        (tmp_path / "wake.txt").write_text("\n".join(" ".join(row) for row in rows) + "\n")
     if log:
         shutil.copy(CASES / log, tmp_path / "run.log")
     return tmp_path

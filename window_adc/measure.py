@@ -123,6 +123,12 @@ def mean_current(times, currents, start, stop):
     return float(area / (stop - start))
 
 
+def settled_codes(n_h, after, pattern=1, tail=SETTLE_TAIL):
+    """The settled code of each level of the input's pattern: the median of its last `tail` samples after release."""
+    level = np.arange(len(n_h)) % pattern
+    return [float(np.median(np.asarray(n_h)[after & (level == index)][-tail:])) for index in range(pattern)]
+
+
 def wake_ns(times, n_h, valid, release, settled=None, tail=SETTLE_TAIL, pattern=1):
     """Time in ns from PD release to the first VALID code after which n_H stays within 1 code of the settled code.
 
@@ -148,7 +154,7 @@ def wake_ns(times, n_h, valid, release, settled=None, tail=SETTLE_TAIL, pattern=
     # each sample's level in the pattern, and that level's settled code
     level = np.arange(values.size) % pattern
     if settled is None:
-        settled = [float(np.median(values[after & (level == index)][-tail:])) for index in range(pattern)]
+        settled = settled_codes(values, after, pattern, tail)
     settled = numbers(np.atleast_1d(settled), "settled code", pattern)
     if settled.size != pattern:
         raise MeasureError(f"{settled.size} settled codes for a pattern of {pattern} levels")

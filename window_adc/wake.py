@@ -54,10 +54,7 @@ def wake_figures(folder, vdd):
     tail = TAIL[pattern]
     wake, early = measure.wake_ns(samples, n_h, valid, release, tail=tail, pattern=pattern)
 
-    # the settled code of each level, in the order of the samples
-    after = samples > release
-    level = np.arange(n_h.size) % pattern
-    settled = [int(np.median(n_h[after & (level == index)][-tail:])) for index in range(pattern)]
+    settled = measure.settled_codes(n_h, samples > release, pattern, tail)
     return wake, early, settled, n_h, valid
 
 
@@ -69,7 +66,7 @@ def main():
     wake, early, settled, n_h, valid = wake_figures(folder, vdd)
     print(f"n_h: {' '.join(map(str, n_h))}")
     print(f"valid: {' '.join(map(str, valid))}")
-    print(f"settled codes: {' '.join(map(str, settled))}")
+    print(f"settled codes: {' '.join(f'{code:g}' for code in settled)}")
     print(f"early_valid_codes = {early}")
     print(f"wake_ns = {wake:.2f}")
 

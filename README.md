@@ -133,7 +133,8 @@ The whole macro holds about 2,700 PSP devices. Its decks use ngspice's KLU solve
 1e-3, at about 1.2 to 1.5 CPU seconds a simulated nanosecond on one thread; nine tenths of that is device
 evaluation. At ss the sparse solver was more than five times slower, which is why the ss ramp and wake ran
 past their time-outs in earlier sign-off runs (see doc/design_notes.rst). Five ss cycles from the operating
-point took 232 CPU seconds before the first full run. In the sign-off run above, the macro part of the ramp
+point took 232 CPU seconds (schematic, one ngspice run of the first macro deck, with KLU) before the first
+full run. In the sign-off run above, the macro part of the ramp
 bench took 1,233 CPU seconds at tt, 1,338 at ss and 1,142 at ff, and each ramp bench, trim included, 30 to 34
 minutes of wall time; the whole `.ci/run` took 36 minutes of wall time on 8 cores.
 
