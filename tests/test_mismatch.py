@@ -122,3 +122,43 @@ def test_spice_numbers():
     assert mismatch.spice_number("3m") == pytest.approx(3e-3)
     with pytest.raises(mismatch.NetlistError):
         mismatch.spice_number("wide")
+
+
+def extracted(text=None):
+    return mismatch.parse_subcircuits([text if text is not None else (CASES / "mismatch_extracted.spice").read_text()])
+
+
+def test_extracted_devices_map_by_their_nets():
+    mapped, dummies = mismatch.map_extracted("slice", library("mismatch_small.spice"), extracted()["slice"])
+    assert mapped == {"x0": "xpair.xm2", "x1": "xpair.xm1", "x2": "xm3", "x3": "xm3"}
+    assert dummies == ["x4"]
+
+
+def test_extracted_devices_take_their_schematic_draw():
+    parsed = library("mismatch_small.spice")
+    text = (CASES / "mismatch_extracted.spice").read_text()
+    schematic = {path.split(".", 2)[-1]: values for path, _, *values in mismatch.draws(4, {"xadc.xslice2": "slice2"}, parsed, "")}
+    drawn = {path.split(".", 2)[-1]: values for path, _, *values in mismatch.draws(4, {"xadc.xslice2": "slice2"}, parsed, text)}
+    assert sorted(drawn) == ["x0", "x1", "x2", "x3"]
+    assert drawn["x0"] == schematic["xpair.xm2"] and drawn["x1"] == schematic["xpair.xm1"]
+    assert drawn["x2"] == drawn["x3"] == schematic["xm3"]
+    assert drawn["x0"] != drawn["x1"]
+
+
+def test_extracted_device_missing_fails():
+    text = (CASES / "mismatch_extracted.spice").read_text().replace("X1 OUT A xpair_tail", "X1 OUT A other_net")
+    with pytest.raises(mismatch.NetlistError, match="xpair.xm1"):
+        mismatch.map_extracted("slice", library("mismatch_small.spice"), extracted(text)["slice"])
+
+
+def test_schematic_devices_on_the_same_nets_fail():
+    text = ".subckt twin A B VSS\nxm1 A B VSS VSS sg13_lv_nmos w=1u l=1u\nxm2 VSS B A VSS sg13_lv_nmos w=2u l=1u\n.ends twin\n"
+    flat = "X0 A B VSS VSS sg13_lv_nmos w=1u l=1u"
+    with pytest.raises(mismatch.NetlistError, match="share"):
+        mismatch.map_extracted("twin", mismatch.parse_subcircuits([text]), extracted(f".subckt twin A B VSS\n{flat}\n.ends\n")["twin"])
+
+
+def test_extracted_device_with_three_terminals_fails():
+    text = (CASES / "mismatch_extracted.spice").read_text().replace("X1 OUT A xpair_tail VSS", "X1 OUT A xpair_tail")
+    with pytest.raises(mismatch.NetlistError, match="terminals"):
+        mismatch.map_extracted("slice", library("mismatch_small.spice"), extracted(text)["slice"])

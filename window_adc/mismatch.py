@@ -3,6 +3,7 @@
 import dataclasses
 import hashlib
 import math
+import os
 import re
 from pathlib import Path
 
@@ -58,9 +59,17 @@ def logical_lines(text):
     return lines
 
 
+class Library(dict):
+    """Subcircuits by lower-case name, each a list of its instance lines, with their ports apart."""
+
+    def __init__(self):
+        super().__init__()
+        self.ports = {}
+
+
 def parse_subcircuits(texts):
     """The subcircuits of some netlist texts, by lower-case name, each a list of its instance lines."""
-    found = {}
+    found = Library()
     current = None
     for text in texts:
         for line in logical_lines(text):
@@ -72,6 +81,7 @@ def parse_subcircuits(texts):
                 if current in found:
                     raise NetlistError(f"subcircuit {current} is defined twice")
                 found[current] = []
+                found.ports[current] = [word for word in words[2:] if "=" not in word]
             elif words[0] == ".ends":
                 if current is None:
                     raise NetlistError(".ends without .subckt")
@@ -117,6 +127,72 @@ def devices(subcircuit, library, prefix=""):
     return found
 
 
+def terminals(subcircuit, library, nets=None, prefix=""):
+    """(path, model, drain, gate, source, bulk) of every MOS under a subcircuit, with flattened net names.
+
+    A net inside an instance x1 is named x1_net, as extraction names it; ports take the net they are
+    connected to.
+    """
+    name = subcircuit.lower()
+    if name not in library:
+        raise NetlistError(f"no subcircuit {name}")
+    nets = nets or {port: port for port in library.ports[name]}
+    def net(local):
+        return nets.get(local, prefix.replace(".", "_") + local)
+
+    found = []
+    for words in library[name]:
+        plain = [word for word in words if "=" not in word]
+        instance, model, connections = plain[0], plain[-1], plain[1:-1]
+        if model in PELGROM:
+            if len(connections) != 4:
+                raise NetlistError(f"{name}/{instance} has {len(connections)} terminals, not 4")
+            found.append((f"{prefix}{instance}", model, *[net(local) for local in connections]))
+        elif model in library:
+            child_ports = library.ports[model]
+            if len(child_ports) != len(connections):
+                raise NetlistError(f"{name}/{instance} connects {len(connections)} nets to {model}'s {len(child_ports)} ports")
+            child_nets = {port: net(local) for port, local in zip(child_ports, connections)}
+            found += terminals(model, library, child_nets, f"{prefix}{instance}.")
+    return found
+
+
+def signature(model, drain, gate, source, bulk):
+    return model, gate, bulk, tuple(sorted((drain, source)))
+
+
+def map_extracted(subcircuit, library, extracted):
+    """The schematic device path of each extracted device, found by model and terminal nets.
+
+    extracted is a flat list of instance words as parsed from the extracted subcircuit. Drain and source
+    may be swapped, and split fingers all map to their one schematic device. Extracted devices whose nets
+    match no schematic device (shorted dummies) are returned apart; a schematic device with no extracted
+    match, or two schematic devices on the same nets, is an error.
+    """
+    schematic = {}
+    for path, model, *nets in terminals(subcircuit, library):
+        key = signature(model, *nets)
+        if key in schematic:
+            raise NetlistError(f"{schematic[key]} and {path} share their model and nets, so extraction can't tell them apart")
+        schematic[key] = path
+    mapped, dummies = {}, []
+    for words in extracted:
+        plain = [word for word in words if "=" not in word]
+        instance, model, connections = plain[0], plain[-1], plain[1:-1]
+        if model not in PELGROM:
+            continue
+        if len(connections) != 4:
+            raise NetlistError(f"extracted {instance} has {len(connections)} terminals, not 4")
+        path = schematic.get(signature(model, *connections))
+        if path is None:
+            dummies.append(instance)
+        else:
+            mapped[instance] = path
+    if missing := sorted(set(schematic.values()) - set(mapped.values())):
+        raise NetlistError(f"no extracted device for {', '.join(missing)}")
+    return mapped, dummies
+
+
 def subcircuit_for(key):
     """The block that a draw key names: slice5 is a slice, buffer_cp a refbuf."""
     stem = re.match(r"[a-z]+", key.lower())
@@ -147,21 +223,61 @@ def draw(seed, path, device):
     return sigma_vt * vt_unit, sigma_beta * beta_unit
 
 
-def draws(seed, prefixes, library=None):
-    """Each device's ngspice path, model and draw, for a mapping of instance prefixes to draw keys."""
+def netlist_in_use():
+    """The text of the netlist that signoff simulates, with its includes, or None outside signoff."""
+    path = os.environ.get("SIGNOFF_NETLIST")
+    if not path:
+        return None
+    return read_netlist(Path(path))
+
+
+def read_netlist(path, depth=0):
+    """A netlist file's text with every .include read in place."""
+    if depth > 8:
+        raise NetlistError(f"includes nest too deep at {path}")
+    if not path.is_file():
+        raise NetlistError(f"no netlist {path}")
+    lines = []
+    for line in path.read_text(errors="replace").splitlines():
+        words = line.split()
+        if words and words[0].lower() in (".include", ".inc"):
+            included = Path(" ".join(words[1:]).strip("'\""))
+            lines.append(read_netlist(included if included.is_absolute() else path.parent / included, depth + 1))
+        else:
+            lines.append(line)
+    return "\n".join(lines)
+
+
+def draws(seed, prefixes, library=None, netlist=None):
+    """Each device's ngspice path, model and draw, for a mapping of instance prefixes to draw keys.
+
+    netlist is the text of the netlist being simulated, where it differs from the schematic files: a
+    block that it holds flat, as extracted, is matched to its schematic device by device.
+    """
     library = library if library is not None else load_library()
+    netlist = netlist if netlist is not None else netlist_in_use()
+    in_use = parse_subcircuits([netlist]) if netlist is not None else {}
     found = []
     for prefix, key in prefixes.items():
-        for device in devices(subcircuit_for(key), library):
+        block = subcircuit_for(key)
+        schematic = {device.path: device for device in devices(block, library)}
+        if block in in_use and not any(words[-1] in library for words in in_use[block]):
+            mapped, _ = map_extracted(block, library, in_use[block])
+            for instance, path in mapped.items():
+                device = schematic[path]
+                delvto, beta = draw(seed, f"{key}/{path}", device)
+                found.append((f"{prefix.lower()}.{instance}", device.model, delvto, beta))
+            continue
+        for device in schematic.values():
             delvto, beta = draw(seed, f"{key}/{device.path}", device)
             found.append((f"{prefix.lower()}.{device.path}", device.model, delvto, beta))
     return found
 
 
-def alter_lines(seed, prefixes, library=None):
+def alter_lines(seed, prefixes, library=None, netlist=None):
     """ngspice .control lines that set delvto and factuo of every drawn device."""
     lines = []
-    for path, model, delvto, beta in draws(seed, prefixes, library):
+    for path, model, delvto, beta in draws(seed, prefixes, library, netlist):
         lines.append(f"alter @n.{path}.n{model}[delvto]={delvto:.6e}")
         lines.append(f"alter @n.{path}.n{model}[factuo]={1 + beta:.8f}")
     return "\n".join(lines) + "\n"

@@ -6,6 +6,7 @@ import os
 import resource
 import sys
 import time
+from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -15,8 +16,10 @@ from .trim_flow import trim_flow
 
 SLICES = 31
 CYCLES = 40
-LEAD_CYCLES = 5
+LEAD_CYCLES = 3
 LATENCY_CYCLES = 2
+SEGMENTS = 2
+VALID_DUE = 5
 PERIOD = 20e-9
 FIRST_EDGE = 10e-9
 LINES = ("CP", "CN", "UP", "UN", "DP", "DN")
@@ -29,13 +32,31 @@ def ramp_inputs(low_mv, high_mv):
     return np.linspace(low_mv, high_mv, CYCLES)
 
 
-def ramp_deck(corner, seed, result, folder):
-    """The trimmed macro with the logic co-simulated, on a staircase held for one cycle a step."""
+def segments(count):
+    """The ramp's cycles split into count runs of nearly equal length, as (first, stop) pairs."""
+    if not 1 <= count <= CYCLES:
+        raise measure.MeasureError(f"{count} segments for a ramp of {CYCLES} cycles")
+    bounds = np.linspace(0, CYCLES, count + 1).round().astype(int)
+    return [(int(first), int(stop)) for first, stop in zip(bounds[:-1], bounds[1:])]
+
+
+def segment_inputs(steps, first, stop, lead=LEAD_CYCLES):
+    """A segment's inputs: the ramp steps before it as lead, its own steps, then the steps after it.
+
+    The lead cycles repeat the ramp's own history, so the lines and latches enter the segment as they
+    would on the whole ramp. Where the ramp has no such steps its first or last step is held.
+    """
+    indices = np.arange(first - lead, stop + LATENCY_CYCLES + 1)
+    return np.asarray(steps)[np.clip(indices, 0, len(steps) - 1)]
+
+
+def ramp_deck(corner, seed, result, folder, reltol=1e-3, first=0, stop=CYCLES, lead=LEAD_CYCLES):
+    """The trimmed macro with the logic co-simulated, on cycles first..stop-1 of the staircase."""
     vdd, vcm = corner.vdd, corner.param("vcm")
     final = result["final"]
     steps = ramp_inputs(final["median_mv"] - final["sigma_os_mv"], final["median_mv"] + final["sigma_os_mv"])
-    inputs = np.concatenate([np.full(LEAD_CYCLES, steps[0]), steps, np.full(LATENCY_CYCLES + 1, steps[-1])])
-    stop = FIRST_EDGE + len(inputs) * PERIOD
+    inputs = segment_inputs(steps, first, stop, lead)
+    stop_time = FIRST_EDGE + len(inputs) * PERIOD
 
     def code_bits(code):
         return ["vdd" if (code >> bit) & 1 else "0" for bit in range(4, -1, -1)]
@@ -43,7 +64,8 @@ def ramp_deck(corner, seed, result, folder):
     sel = ["vdd" if (final["sel_word"] >> bit) & 1 else "0" for bit in range(2 * SLICES - 1, -1, -1)]
     codes = [node for line in LINES for node in code_bits(final["codes"][line])]
     dout = [f"dout{index}" for index in range(SLICES - 1, -1, -1)]
-    lines = [f"* trimmed ramp at {corner.name}, seed {seed}", spice.header(corner), spice.cells(corner)]
+    lines = [f"* trimmed ramp at {corner.name}, seed {seed}, cycles {first} to {stop - 1}",
+             spice.header(corner), spice.cells(corner)]
 
     # logic image, linked here because ngspice lowers the case of sim_args paths
     link = Path(folder) / "adc_logic.vvp"
@@ -84,12 +106,12 @@ def ramp_deck(corner, seed, result, folder):
     prefixes = mismatch.macro_prefixes()
     saved = ["v(inp)", "v(inn)", "v(clock)", *[f"v({node})" for node in dout],
              *[f"v(nh{bit})" for bit in range(4, -1, -1)], "v(valid)"]
-    window = (FIRST_EDGE + LEAD_CYCLES * PERIOD, FIRST_EDGE + (LEAD_CYCLES + CYCLES) * PERIOD)
+    window = (FIRST_EDGE + lead * PERIOD, FIRST_EDGE + (lead + stop - first) * PERIOD)
     # The default reltol and KLU keep the 2,700-device macro to about 1.2 CPU s a simulated ns at ss, where
     # the sparse solver took more than five times as long.
-    lines += [".option reltol=1e-3 klu"]
+    lines += [f".option reltol={reltol:g} klu"]
     lines += [".save " + " ".join(saved) + " i(vdda)", ".control", mismatch.alter_lines(seed, prefixes).rstrip(),
-              f"tran 0.2n {stop * 1e9:.1f}n",
+              f"tran 0.2n {stop_time * 1e9:.1f}n",
               f"meas tran iavdd avg i(vdda) from={window[0] * 1e9:.1f}n to={window[1] * 1e9:.1f}n",
               "set wr_singlescale", "set wr_vecnames",
               "wrdata ramp.txt " + " ".join(saved),
@@ -97,16 +119,36 @@ def ramp_deck(corner, seed, result, folder):
     return "\n".join(lines) + "\n", inputs
 
 
-def run_ramp(corner, seed, result, folder):
+def run_segment(job):
+    """One segment of the ramp in its own folder and ngspice run."""
+    corner_name, seed, result, folder, reltol, first, stop, lead = job
+    corner = spice.corner(corner_name)
     folder = Path(folder)
-    deck, inputs = ramp_deck(corner, seed, result, folder)
+    deck, inputs = ramp_deck(corner, seed, result, folder, reltol, first, stop, lead)
     started = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     text = spice.run(deck, folder, "ramp")
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - started
-    return ramp_samples(corner, folder, inputs, text, cpu)
+    return ramp_samples(corner, folder, inputs, text, cpu, lead, stop - first)
 
 
-def ramp_samples(corner, folder, inputs, text, cpu):
+def run_ramp(corner, seed, result, folder, reltol=1e-3, count=SEGMENTS, lead=LEAD_CYCLES):
+    """The whole ramp, run in segments side by side and joined."""
+    folder = Path(folder)
+    jobs = [(corner.name, seed, result, str(folder / f"segment{first:02d}"), reltol, first, stop, lead)
+            for first, stop in segments(count)]
+    with ProcessPoolExecutor(max_workers=len(jobs)) as pool:
+        parts = list(pool.map(run_segment, jobs))
+    cycles = np.array([stop - first for first, stop in segments(count)], dtype=float)
+    return {"inputs_mv": np.concatenate([part["inputs_mv"] for part in parts]),
+            "bits": np.concatenate([part["bits"] for part in parts], axis=1),
+            "n_h": np.concatenate([part["n_h"] for part in parts]),
+            "valid": np.concatenate([part["valid"] for part in parts]),
+            "iavdd_a": float(np.dot(cycles, [part["iavdd_a"] for part in parts]) / cycles.sum()),
+            "cpu_s": float(sum(part["cpu_s"] for part in parts)),
+            "segment_cpu_s": [part["cpu_s"] for part in parts]}
+
+
+def ramp_samples(corner, folder, inputs, text, cpu, lead=LEAD_CYCLES, count=CYCLES):
     """Decisions, codes and current of one macro run, sampled cycle by cycle."""
     names = ["inp", "inn", "clock", *[f"dout{index}" for index in range(SLICES - 1, -1, -1)],
              *[f"nh{bit}" for bit in range(4, -1, -1)], "valid"]
@@ -119,13 +161,33 @@ def ramp_samples(corner, folder, inputs, text, cpu):
     decided = FIRST_EDGE + cycles * PERIOD
     captured = decided + PERIOD / 2 - 0.2e-9
     registered = decided + LATENCY_CYCLES * PERIOD + PERIOD / 4
-    ramp = slice(LEAD_CYCLES, LEAD_CYCLES + CYCLES)
+    ramp = slice(lead, lead + count)
     bits = np.array([np.interp(captured, data["time"], data[f"dout{index}"]) > half for index in range(SLICES)])
     n_h = measure.sample_codes(data, [f"nh{bit}" for bit in range(4, -1, -1)], registered[ramp], half)
-    valid = np.interp(registered[ramp], data["time"], data["valid"]) > half
+    valid = np.interp(registered, data["time"], data["valid"]) > half
+    valid_from(valid)
     applied = np.interp(decided, data["time"], data["inp"] - data["inn"]) * 1000
-    return {"inputs_mv": applied[ramp], "bits": bits[:, ramp], "n_h": n_h, "valid": valid,
+    return {"inputs_mv": applied[ramp], "bits": bits[:, ramp], "n_h": n_h, "valid": valid[ramp],
             "iavdd_a": current, "cpu_s": cpu}
+
+
+def valid_from(valid):
+    """Check that VALID rises once within a run and stays high; returns the first valid cycle.
+
+    Each segment releases the logic from power-down at its start, and VALID comes five cycles after the
+    synchronised release, at the registered sample of cycle VALID_DUE. With a short lead that falls in the
+    first cycles of the segment, whose n_H is already a conversion because the registers run from the
+    synchronised release on.
+    """
+    flags = np.asarray(valid, dtype=bool)
+    if flags.size == 0 or not flags[-1]:
+        raise measure.MeasureError("VALID is low at the end of the run")
+    first = int(np.argmax(flags))
+    if not flags[first:].all():
+        raise measure.MeasureError("VALID falls during the ramp")
+    if first > VALID_DUE:
+        raise measure.MeasureError(f"VALID first high at cycle {first}, later than cycle {VALID_DUE}")
+    return first
 
 
 def main(argv=None):
@@ -136,6 +198,8 @@ def main(argv=None):
     parser.add_argument("--method", default="searched", choices=("searched", "plain"))
     parser.add_argument("--out")
     parser.add_argument("--trim", help="a trim.json to reuse, in place of a fresh trim")
+    parser.add_argument("--reltol", type=float, default=1e-3, help="relative tolerance of the macro run")
+    parser.add_argument("--segments", type=int, default=SEGMENTS, help="macro runs side by side")
     args = parser.parse_args(argv)
     corner = spice.corner(args.corner)
     folder = Path(args.out or os.environ.get("SIGNOFF_DIR") or spice.ROOT / "build" / "ramp" / f"{corner.process}_seed{args.seed}")
@@ -150,9 +214,7 @@ def main(argv=None):
         result = trim_flow(corner, args.seed, folder / "trim", args.workers, args.method)
 
     print("ramp: whole macro on the trimmed ramp", flush=True)
-    ramp = run_ramp(corner, args.seed, result, folder / "macro")
-    if not ramp["valid"].all():
-        raise measure.MeasureError("VALID is low during the ramp")
+    ramp = run_ramp(corner, args.seed, result, folder / "macro", args.reltol, args.segments)
 
     # compare each slice's flip on the ramp with its own trip point
     # Slices whose trip point lies within a step of the ramp's ends need not flip on it and are left out.
@@ -167,6 +229,7 @@ def main(argv=None):
     print(f"flip_distance_max_mv = {worst:.3f}")
     print(f"flip_distance_worst_slice = {worst_index}")
     print(f"macro_cpu_s = {ramp['cpu_s']:.1f}")
+    print(f"ramp: segment CPU seconds {' '.join(f'{value:.0f}' for value in ramp['segment_cpu_s'])}")
     print(f"bench_wall_s = {time.time() - started:.1f}")
     print(f"span_codes = {measure.span_codes(ramp['n_h'])}")
     print(f"code_drops = {measure.code_drops(ramp['n_h'])}")
