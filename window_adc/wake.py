@@ -1,12 +1,22 @@
-"""Wake-up time from the wake benches' waveforms."""
+"""Wake-up from power-down."""
 
+import argparse
 import os
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from . import measure
+from . import measure, mismatch, spice
+
+SEED = 7
+STOP_NS = 357
+MACRO = spice.ROOT / "benches" / "wake_macro.inc"
+COSIM = spice.ROOT / "benches" / "adc_logic_cosim.inc"
+IMAGE = spice.ROOT / "build" / "rtl" / "adc_logic.vvp"
+# PD release against the rising edge at 30 ns: late just after it, so the synchroniser sees it a cycle
+# later, early just before it, where VALID comes soonest after the release
+RELEASE_NS = {"late": 30.2, "early": 29.8}
 
 BITS = ["nh4", "nh3", "nh2", "nh1", "nh0"]
 # samples a level that give its settled code: three of each level of an alternating input, five of a fixed one
@@ -58,12 +68,49 @@ def wake_figures(folder, vdd):
     return wake, early, settled, n_h, valid
 
 
-def main():
-    folder = os.environ.get("SIGNOFF_DIR") or (sys.argv[1] if len(sys.argv) > 1 else None)
-    if not folder:
-        raise SystemExit("wake: give the run folder")
-    vdd = float(os.environ.get("SIGNOFF_VDD") or sys.argv[2])
-    wake, early, settled, n_h, valid = wake_figures(folder, vdd)
+def wake_deck(corner, phase, folder):
+    """The whole macro and the logic waking from the worst power-down state, with seed 7's mismatch."""
+    release = RELEASE_NS[phase]
+    lines = [f"* wake-up from power-down, PD released {phase} against the edge at 30 ns", spice.header(corner),
+             spice.cells(corner)]
+
+    # logic image, linked here because ngspice lowers the case of sim_args paths
+    link = Path(folder) / "adc_logic.vvp"
+    link.parent.mkdir(parents=True, exist_ok=True)
+    link.unlink(missing_ok=True)
+    link.symlink_to(IMAGE)
+    lines.append(COSIM.read_text().replace("$ROOT/build/rtl/adc_logic.vvp", "./adc_logic.vvp"))
+    lines.append(MACRO.read_text())
+
+    # release PD through the driver
+    lines += [f"vpd pd_source 0 pwl(0 {corner.vdd:g} {release:g}n {corner.vdd:g} {release + 0.1:g}n 0)",
+              "rpd pd_source pd 50"]
+
+    lines += [".control", mismatch.alter_lines(SEED, mismatch.macro_prefixes()).rstrip(),
+              f"tran 0.2n {STOP_NS}n", f"echo release_ns = {release:g}", "set wr_singlescale", "set wr_vecnames",
+              "wrdata wake.txt v(clock) v(pd) v(inp) v(inn) v(nh4) v(nh3) v(nh2) v(nh1) v(nh0) v(valid)",
+              ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def run(corner, phase, folder):
+    """Simulate one release phase in folder and return its figures."""
+    folder = Path(folder)
+    text = spice.run(wake_deck(corner, phase, folder), folder, "wake")
+    (folder / "run.log").write_text(text)
+    return wake_figures(folder, corner.vdd)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Release PD and time the first settled valid code")
+    parser.add_argument("--phase", choices=sorted(RELEASE_NS), default="late")
+    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
+    parser.add_argument("--out")
+    args = parser.parse_args(argv)
+    corner = spice.corner(args.corner)
+    folder = Path(args.out or os.environ.get("SIGNOFF_DIR") or spice.ROOT / "build" / "wake" / f"{corner.process}_{args.phase}")
+    print(f"wake: {corner.name}, PD released {args.phase} ({RELEASE_NS[args.phase]} ns), runs in {folder}", flush=True)
+    wake, early, settled, n_h, valid = run(corner, args.phase, folder)
     print(f"n_h: {' '.join(map(str, n_h))}")
     print(f"valid: {' '.join(map(str, valid))}")
     print(f"settled codes: {' '.join(f'{code:g}' for code in settled)}")
