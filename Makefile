@@ -9,11 +9,13 @@ CORNER_tt := tt_1p20V_27C
 CORNER_ss := ss_1p08V_m40C
 CORNER_ff := ff_1p32V_105C
 
-.PHONY: all thresholds trim ramp wake test pytest signoff clean
+.PHONY: all thresholds trim ramp wake seeds test pytest signoff clean
 
 all: rtl
 
 include mk/logic.mk
+include mk/layout.mk
+include mk/crossings.mk
 
 thresholds:
 	$(PYTHON) -m window_adc.thresholds --corner $(CORNER) --seed $(SEED) --workers $(WORKERS)
@@ -25,20 +27,24 @@ ramp: rtl
 	$(PYTHON) -m window_adc.ramp --corner $(CORNER) --seed $(SEED) --workers $(WORKERS)
 
 wake: rtl
-	$(SIGNOFF) sim signoff/adc.toml wake wake_early --corner $(CORNER_$(CORNER)) --out build/wake/$(CORNER)
+	$(PYTHON) -m window_adc.wake --corner $(CORNER) --phase late
+	$(PYTHON) -m window_adc.wake --corner $(CORNER) --phase early
+
+# trim and ramp seeds 1 to 3 at ss side by side
+seeds: rtl
+	$(PYTHON) -m window_adc.seeds --corner ss --seeds 1 2 3
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl
-	$(SIGNOFF) run signoff/adc.toml
+# sign off the drawn slice, then the macro around it, and fail if either fails
+signoff: rtl build/slice/slice.gds
+	$(SIGNOFF) run signoff/slice.toml; slice=$$?; \
+	$(SIGNOFF) run signoff/adc.toml; adc=$$?; \
+	test $$slice -eq 0 && test $$adc -eq 0
 
 test: pytest signoff
 	@cat signoff/pending
 
 clean:
 	rm -rf build
-
-# regenerate the macro's mismatch include after a change to a slice or buffer
-benches/mismatch_seed7.inc: spice/slice.spice spice/comparator.spice spice/selector.spice spice/sr_latch.spice spice/refbuf.spice
-	$(PYTHON) -m window_adc.mismatch --seed 7 $@

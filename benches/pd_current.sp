@@ -1,6 +1,7 @@
 * power-down current
 .include ../spice/bias.spice
 .include ../spice/ladder.spice
+.include ../spice/tg_mux2.spice
 .include ../spice/refbuf.spice
 .include ../spice/clock_driver.spice
 .include ../spice/comparator.spice

@@ -167,6 +167,45 @@ Flip points of moved slices at ff
    fixed; the likely cure is a lower buffer output impedance at the clock frequency or decoupling on the
    shifted lines.
 
+Macro run time in CI
+   One macro ramp ran 27 minutes on one thread inside a ramp bench of 30 to 34 minutes, which set the wall
+   time of the whole sign-off. The ramp now runs in two segments side by side, each from its own operating
+   point with three lead cycles that repeat the ramp's own steps before it, so the lines and latches enter
+   the segment as on the whole ramp. At ff with seed 7's trim the two segments gave the same flips (worst
+   7.903 mV), span (28 codes) and current (1.55 mA) as the single run, in 1,103 CPU seconds against 1,142
+   (schematic, ``python3 -m window_adc.ramp --corner ff --trim``, 11 minutes of wall time).
+
+Levels by one DC sweep
+   The 32 operating points of the levels run each fall back to gmin stepping (2.5 minutes at ss). A single
+   DC sweep of a code source decoded into the pins' bits by behavioural sources took 6.3 minutes at ss and
+   returned levels that stepped from -38 to +26 mV a code, so the levels run keeps its operating points.
+
+Layout
+------
+
+Mean offset of the first slice layout
+   The first drawn slice tripped at -8.4 mV at tt with no mismatch, because the wiring loaded the two sides
+   of the comparator unequally. Both sides' integration nodes and outputs are now routed alike, the xn track
+   is 0.7 um longer than the xp track to match the extra drain capacitance that xp's outer devices see
+   beside the dummies, and the tail's wiring couples evenly to the two reference gates. The extracted slice
+   trips at -0.04 mV at tt, -1.21 mV at ss and +0.99 mV at ff (``signoff run signoff/slice.toml``).
+
+Resolution after extraction
+   The drawn slice carries about 91 fF of wiring, which slowed the 1 mV resolution at ss from 2.21 ns on the
+   schematic to 3.45 ns extracted, and to 3.64 ns in the worst of 10 mismatch samples (``signoff sim
+   signoff/adc.toml resolve --corner ss_1p08V_m40C --samples 10``). The limit of 4 ns is met with 0.36 ns to
+   spare.
+
+Seeded mismatch on extracted devices
+   Extraction renumbers the devices, so the seeded draw can't name them by their schematic paths, and the
+   tail device is drawn as two fingers. The draw now finds each extracted device by its model, gate, bulk
+   and drain-source pair of nets, which extraction keeps, and gives both fingers of the tail the draw of
+   their schematic device. The two dummies beside the input pairs match no schematic device and get no
+   draw. With the same draws, the extracted trip points of slices 0 to 7 at tt lay -5.8 to +2.0 mV from the
+   schematic ones (``window_adc.thresholds`` on both netlists), because the wiring changes how much each
+   device's mismatch weighs. The single-slice bench and the macro both take the extracted netlist, so
+   they still see the same offsets.
+
 Logic
 -----
 

@@ -75,11 +75,6 @@ def test_trip_deck_names_the_slice_draw():
     assert "vsel1 sel1 0 dc 0" in deck and "vsel0 sel0 0 dc 1.2" in deck
 
 
-def test_committed_macro_include_is_current():
-    committed = (ROOT / "benches" / "mismatch_seed7.inc").read_text()
-    assert committed == mismatch.include_text(7, mismatch.macro_prefixes())
-
-
 def test_ramp_deck_pins_follow_the_trim(tmp_path):
     # Slice 0 on REFU (SEL1:0 = 01) and slice 30 on REFD (SEL61:60 = 10), CP code 17 and DN code 1.
     selects = ["U"] + ["C"] * 29 + ["D"]

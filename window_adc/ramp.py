@@ -235,6 +235,9 @@ def main(argv=None):
     print(f"code_drops = {measure.code_drops(ramp['n_h'])}")
     print(f"iavdd_ma = {ramp['iavdd_a'] * 1000:.4f}")
     (folder / "ramp.json").write_text(json.dumps({"trim": result, "n_h": ramp["n_h"].tolist(),
+                                                  "flip_distance_max_mv": worst, "flip_distance_worst_slice": worst_index,
+                                                  "span_codes": measure.span_codes(ramp["n_h"]),
+                                                  "code_drops": measure.code_drops(ramp["n_h"]),
                                                   "inputs_mv": ramp["inputs_mv"].tolist(),
                                                   "iavdd_ma": ramp["iavdd_a"] * 1000, "cpu_s": ramp["cpu_s"]}, indent=1) + "\n")
 

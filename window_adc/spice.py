@@ -10,7 +10,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "adc.limits.toml"
 SLICE = ["slice", "comparator", "selector", "sr_latch"]
-BLOCKS = ["bias", "ladder", "refbuf", "clock_driver", *SLICE]
+BLOCKS = ["bias", "ladder", "tg_mux2", "refbuf", "clock_driver", *SLICE]
 MODELS = "ihp-sg13g2/libs.tech/ngspice/models"
 OPTIONS = ".option method=gear reltol=1e-4"
 
