@@ -196,6 +196,14 @@ Resolution after extraction
    signoff/adc.toml resolve --corner ss_1p08V_m40C --samples 10``). The limit of 4 ns is met with 0.36 ns to
    spare.
 
+Clock coupling into REFCP
+   With the extracted slice in the macro, every centre slice flipped 4 to 6 mV late at tt and 6 to 8 mV
+   late at ff on the ramp, while the moved slices stayed within 2.5 mV (``signoff sim signoff/adc.toml
+   ramp``, seed 7). The tail's clock line ran next to REFCP, which picked up 1.3 fF from it in every slice
+   and REFCN none, so each clock edge of the 31 slices lifted REFCP alone, where the single-slice bench saw
+   one slice's share. A VSS line on Metal4 now shields the reference lines from the clock line, and the
+   coupling from CLK to any reference line is below 0.01 fF a slice.
+
 Seeded mismatch on extracted devices
    Extraction renumbers the devices, so the seeded draw can't name them by their schematic paths, and the
    tail device is drawn as two fingers. The draw now finds each extracted device by its model, gate, bulk

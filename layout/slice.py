@@ -343,6 +343,13 @@ for y in (y_clk, y_clk2):
     via(0.3, y, 4, 5)
 rect("Metal5", 0.1, y_clk - 0.2, 0.5, y_clk2 + 0.2)
 
+# Shield the reference lines from the tail's clock line with a VSS line. Next to CLK, REFCP alone picked up
+# 1.3 fF a slice, so every clock edge of the 31 slices kicked REFCP and not REFCN, and the centre slices
+# flipped 4 to 8 mV late on the macro's ramp.
+y_shield = y_clk2 + 0.55
+rect("Metal4", 0, y_shield - 0.15, WIDTH, y_shield + 0.15)
+via(8.9, y_shield, 4, 5)
+
 # ---------------------------------------------------------------------------------------------------------
 # Selector. Six transmission gates in columns: REFCP REFUP REFDP to REFP, REFCN REFUN REFDN to REFN.
 xt = [0.72, 2.32, 3.92, 5.52, 7.12, 8.72]
@@ -351,7 +358,7 @@ yt_n, yt_p = 16.37, 19.17
 tg_n = [nmos(1.2, x, yt_n) for x in xt]
 tg_p = [pmos(2.4, x, yt_p) for x in xt]
 well(yt_p - 1.51, 24.92)
-y_lines = [15.97, 16.52, 17.07, 17.62, 18.17, 18.72]
+y_lines = [16.37, 16.92, 17.47, 18.02, 18.57, 19.12]
 for name, y in zip(lines, y_lines):
     line(name, y)
 y_bus = 19.67
