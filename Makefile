@@ -31,8 +31,9 @@ wake: rtl
 	$(PYTHON) -m window_adc.wake --corner $(CORNER) --phase early
 
 # trim and ramp seeds 1 to 3 at ss side by side
-seeds: rtl
-	$(PYTHON) -m window_adc.seeds --corner ss --seeds 1 2 3
+seeds: rtl build/slice/slice.gds
+	$(SIGNOFF) extract signoff/slice.toml slice
+	SLICE_NETLIST=build/extracted/slice.spice $(PYTHON) -m window_adc.seeds --corner ss --seeds 1 2 3
 
 pytest:
 	$(PYTHON) -m pytest -q tests

@@ -1,7 +1,7 @@
 * Whole macro waking from power-down, shared by the wake benches; each bench adds its own PD release.
 * The input alternates between +0.7 and -0.7 sigma_OS, one level a conversion, so that the REFU and REFD
 * slices show unsettled shifts on both sides of the window at once: at zero input their errors cancel.
-.option reltol=1e-3 klu
+.option reltol=1e-3 klu rshunt=1e12
 
 * supplies and bench reference
 vdda vdda 0 {vdd}

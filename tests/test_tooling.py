@@ -92,3 +92,19 @@ def test_ramp_deck_pins_follow_the_trim(tmp_path):
     assert codes[25:] == ["0", "0", "0", "0", "vdd"]
     assert len(inputs) == ramp.LEAD_CYCLES + ramp.CYCLES + ramp.LATENCY_CYCLES + 1
     assert inputs[ramp.LEAD_CYCLES] == -30.0 and inputs[ramp.LEAD_CYCLES + ramp.CYCLES - 1] == 30.0
+
+
+def test_extracted_slice_stands_in_for_the_schematic(monkeypatch):
+    extracted = ROOT / "tests" / "cases" / "mismatch_extracted.spice"
+    monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
+    monkeypatch.setenv("SLICE_NETLIST", str(extracted))
+    text = spice.cells(spice.corner("tt"))
+    assert str(extracted) in text and "comparator.spice" not in text and "slice.spice\"" not in text
+    assert "refbuf.spice" in text and "adc_core.spice" in text
+    assert mismatch.netlist_in_use() == extracted.read_text().rstrip("\n")
+
+
+def test_missing_extracted_slice_fails(monkeypatch):
+    monkeypatch.setenv("SLICE_NETLIST", str(ROOT / "build" / "nokit" / "slice.spice"))
+    with pytest.raises(spice.SpiceError):
+        spice.cells(spice.corner("tt"))

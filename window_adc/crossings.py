@@ -120,20 +120,17 @@ def judge_figures(crossing, bench, found, known_limits):
 
 
 def resolve_includes(text, folder, deck):
-    """Includes made absolute; a file that names $ROOT is copied in with the project's root put in."""
+    """Includes made absolute, so that the deck runs from its own run folder."""
 
     def absolute(found):
-        target = Path(found.group(2).replace("$ROOT", str(ROOT)))
+        target = Path(found.group(2))
         if not target.is_absolute():
             target = (folder / target).resolve()
         if not target.is_file():
             raise spice.SpiceError(f"{deck} includes {found.group(2)}, which is missing")
-        included = target.read_text()
-        if "$ROOT" in included:
-            return f"* from {target}\n{resolve_includes(included, target.parent, target.name)}"
         return f'{found.group(1)}"{target}"'
 
-    return INCLUDE.sub(absolute, text).replace("$ROOT", str(ROOT))
+    return INCLUDE.sub(absolute, text)
 
 
 def bench_deck(name, corner):

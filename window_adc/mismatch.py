@@ -224,8 +224,8 @@ def draw(seed, path, device):
 
 
 def netlist_in_use():
-    """The text of the netlist that signoff simulates, with its includes, or None outside signoff."""
-    path = os.environ.get("SIGNOFF_NETLIST")
+    """The text of the netlist that signoff simulates, or of the extracted slice named by SLICE_NETLIST."""
+    path = os.environ.get("SIGNOFF_NETLIST") or os.environ.get("SLICE_NETLIST")
     if not path:
         return None
     return read_netlist(Path(path))

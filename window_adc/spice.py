@@ -76,10 +76,25 @@ def header(corner):
     return "\n".join(lines) + "\n"
 
 
+def extracted_slice():
+    """The extracted slice netlist named by SLICE_NETLIST, for runs outside signoff, or None."""
+    path = os.environ.get("SLICE_NETLIST")
+    if path and not Path(path).is_file():
+        raise SpiceError(f"SLICE_NETLIST names no file {path}")
+    return Path(path) if path else None
+
+
 def cells(corner, extra=("adc_core",), blocks=BLOCKS):
-    """The block netlists: signoff's cells where it runs us, else the project's files."""
+    """The block netlists: signoff's cells where it runs us, else the project's files.
+
+    Outside signoff, SLICE_NETLIST may name the slice as extracted (signoff extract), which then stands in
+    for the slice's schematic files.
+    """
     if under_signoff(corner):
         lines = [f'.include "{os.environ["SIGNOFF_NETLIST"]}"']
+    elif (slice_netlist := extracted_slice()) is not None:
+        lines = [f'.include "{ROOT / "spice" / (name + ".spice")}"' for name in blocks if name not in SLICE]
+        lines += [f'.include "{slice_netlist.resolve()}"'] if "slice" in blocks else []
     else:
         lines = [f'.include "{ROOT / "spice" / (name + ".spice")}"' for name in blocks]
     lines += [f'.include "{ROOT / "spice" / (name + ".spice")}"' for name in extra]
