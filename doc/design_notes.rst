@@ -55,6 +55,19 @@ Ladder gates near 0.54 V at ss
    the gates were widened to 4 um and their PMOS wells were tied to VREF. Tap settling into a buffer input
    at ss is still about 100 ns against the 30 ns budget of the plan.
 
+Tap settling from the drained state
+   The earlier figure of about 76 ns for tap settling at ss came from a start where the operating point had
+   failed and fallen back to a transient one, which drops the initial conditions, so the buffer outputs sat
+   near 0.84 V at release rather than drained. The ``ladder_settle`` bench now raises the operating-point
+   iteration limits and prints the whole window as its figure unless the lines are drained at release.
+   From the drained state the old ladder took 96.7 ns at ss. Three attempts followed (schematic, ss, the
+   codes of seed 7's trim at tt): the string at 400 uA alone gave 94.6 ns, although the string itself
+   settled in 19 ns; with the mux wells on the top tap t64 instead of VREF, p-halves of 12 um and a stronger
+   inverter on the 160 um PD switch it gave 83.3 ns, which is kept (3.76 uA in power-down at ff); wider
+   gates (n 8 um, p 24 um) gave 108.6 ns and 0.5 to 1 pF of MIM at each buffer input 88 to 107 ns, because
+   they load the string and the taps more than they absorb the buffer's start-up kick. The tap now follows
+   the buffer, which barely moves for 50 ns from a drained output, so the plan's 30 ns stays out of reach.
+
 Start-up sense device
    A 0.13 um sense NMOS had a threshold above the settled VBN, so the kick device stayed on and pushed the
    core to 32 uA at tt. The sense NMOS now has L = 0.5 um, like the diode.
@@ -69,6 +82,21 @@ Buffer phase margin at ff
 
 Macro
 -----
+
+Operating point of the ss wake deck
+   With the ladder described as a tree, the wake deck's operating point at ss failed with KLU (singular
+   matrix at nodes of the string and its switch), before and after the ladder's sizing changed. Every node
+   now has a 1e12 ohm shunt (``rshunt``), which adds a few nA at most. The power-down deck has the same
+   shunt, because in power-down the buffer outputs and several stack nodes are held by leakage alone, and
+   its operating point failed at the slow crossings (ss, -40 C, at 1.08 and 1.32 V).
+
+The 100 ns wake stretch
+   VALID sets the wake time at the late release phase to 64.8 ns plus 20 ns for each VALID cycle after the
+   first, so 100 ns needs VALID after two cycles. With VALID after 4, 3 and 2 cycles the ss wake (schematic,
+   seed 7, logic images built with those counts) gave 124.8 ns each time, but flagged 0, 1 and 1 codes
+   more than 1 code off at the late phase and 1, 1 and 2 at the early phase: the decision made 60 ns after
+   the release still read 26 against a settled 29, because the references need 60 to 80 ns to come within
+   a code from the drained state. VALID stays at five cycles (144.8 ns), and the stretch row stays missed.
 
 Figures split by ngspice notes
    ngspice writes its notes on stderr, and with both streams in one file a note split an echoed figure in

@@ -3,8 +3,8 @@ Design review findings
 
 The plan was reviewed before any circuit was drawn. Each finding below names the case that breaks the plan, the
 change made to the plan or the circuit, and the test or run that covers it. "Run" means the test has been run
-on the schematic at the corners it names. "Open" means the test is not built yet, and the item stands in
-signoff/pending.
+at the corners it names, on the schematic or, where it says so, with the extracted slice. "Open" means the
+test is not built yet, and the item stands in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -127,3 +127,43 @@ written; the table says what the design does about it.
        stops unless each line steps by 0.5 to 4 mV a code in its own direction; the trim reads its shifts
        from that table.
 
+
+Third review
+------------
+
+The sign-off run of commit ea358b2 showed four more cases. The table gives the state of each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 30 30 26
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run, and state
+   * - T1
+     - high
+     - At ff the moved slices flipped on the macro's ramp up to 7.9 mV from their bisected trip points (REFU
+       late, REFD early), while the trim and the model take the bisected points.
+     - KICKBACK_FIX
+     - KICKBACK_RUN
+   * - T2
+     - medium
+     - Thin margins at ff: buffer phase margin 52.3 degrees against 50, span 28 codes against 28.
+     - MARGIN_FIX
+     - MARGIN_RUN
+   * - T3
+     - low
+     - The ladder was written out device by device (873 lines), so a size or a tap could not be checked by
+       reading.
+     - The 32-to-1 tap mux is a tree of one transmission-gate 2-to-1 mux (``tg_mux2``), described once; the
+       device count, sizes and tap map are unchanged.
+     - Run: the 6 x 32 buffer levels at tt came out the same before and after (``window_adc.levels``), and
+       every macro bench includes the new hierarchy.
+   * - T4
+     - medium
+     - The macro ramp runs at a relative tolerance of 1e-3, so a numerical error could be taken for
+       kickback.
+     - The tt ramp is run once at 1e-4 as well, outside CI, and each slice's flip is compared.
+     - RELTOL_RUN

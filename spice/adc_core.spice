@@ -9,73 +9,87 @@ xbias PD VBN VDDA VSSA bias
 xladder VREF PD
 + CODE_CP4 CODE_CP3 CODE_CP2 CODE_CP1 CODE_CP0 CODE_CN4 CODE_CN3 CODE_CN2 CODE_CN1 CODE_CN0 CODE_UP4 CODE_UP3 CODE_UP2 CODE_UP1 CODE_UP0 CODE_UN4 CODE_UN3 CODE_UN2 CODE_UN1 CODE_UN0 CODE_DP4 CODE_DP3 CODE_DP2 CODE_DP1 CODE_DP0 CODE_DN4 CODE_DN3 CODE_DN2 CODE_DN1 CODE_DN0
 + TCP TCN TUP TUN TDP TDN VDDA VSSA ladder
-xbufcp TCP REFCP0 REFCP0 VBN PD VDDA VSSA refbuf
-xbufcn TCN REFCN0 REFCN0 VBN PD VDDA VSSA refbuf
-xbufup TUP REFUP0 REFUP0 VBN PD VDDA VSSA refbuf
-xbufun TUN REFUN0 REFUN0 VBN PD VDDA VSSA refbuf
-xbufdp TDP REFDP0 REFDP0 VBN PD VDDA VSSA refbuf
-xbufdn TDN REFDN0 REFDN0 VBN PD VDDA VSSA refbuf
+xbufcp TCP BUFCP BUFCP VBN PD VDDA VSSA refbuf
+xbufcn TCN BUFCN BUFCN VBN PD VDDA VSSA refbuf
+xbufup TUP BUFUP BUFUP VBN PD VDDA VSSA refbuf
+xbufun TUN BUFUN BUFUN VBN PD VDDA VSSA refbuf
+xbufdp TDP BUFDP BUFDP VBN PD VDDA VSSA refbuf
+xbufdn TDN BUFDN BUFDN VBN PD VDDA VSSA refbuf
 
 * clock
 xclock CLK PD CLK0 VDDA VSSA clock_driver
 
-* line estimates
-* Each long line runs about 310 um of Metal2 past the slices (0.2 um wide, 0.1 ohm/sq, 0.2 fF/um).
-* It is cut into three RC sections, and slices 0 to 10, 11 to 20 and 21 to 30 hang on nodes 1, 2 and 3.
-rwrefcp1 REFCP0 REFCP1 50
-cwrefcp1 REFCP1 VSSA 20f
-rwrefcp2 REFCP1 REFCP2 50
-cwrefcp2 REFCP2 VSSA 20f
-rwrefcp3 REFCP2 REFCP3 50
-cwrefcp3 REFCP3 VSSA 20f
-rwrefcn1 REFCN0 REFCN1 50
-cwrefcn1 REFCN1 VSSA 20f
-rwrefcn2 REFCN1 REFCN2 50
-cwrefcn2 REFCN2 VSSA 20f
-rwrefcn3 REFCN2 REFCN3 50
-cwrefcn3 REFCN3 VSSA 20f
-rwrefup1 REFUP0 REFUP1 50
-cwrefup1 REFUP1 VSSA 20f
-rwrefup2 REFUP1 REFUP2 50
-cwrefup2 REFUP2 VSSA 20f
-rwrefup3 REFUP2 REFUP3 50
-cwrefup3 REFUP3 VSSA 20f
-rwrefun1 REFUN0 REFUN1 50
-cwrefun1 REFUN1 VSSA 20f
-rwrefun2 REFUN1 REFUN2 50
-cwrefun2 REFUN2 VSSA 20f
-rwrefun3 REFUN2 REFUN3 50
-cwrefun3 REFUN3 VSSA 20f
-rwrefdp1 REFDP0 REFDP1 50
-cwrefdp1 REFDP1 VSSA 20f
-rwrefdp2 REFDP1 REFDP2 50
-cwrefdp2 REFDP2 VSSA 20f
-rwrefdp3 REFDP2 REFDP3 50
-cwrefdp3 REFDP3 VSSA 20f
-rwrefdn1 REFDN0 REFDN1 50
-cwrefdn1 REFDN1 VSSA 20f
-rwrefdn2 REFDN1 REFDN2 50
-cwrefdn2 REFDN2 VSSA 20f
-rwrefdn3 REFDN2 REFDN3 50
-cwrefdn3 REFDN3 VSSA 20f
-rwvinp1 VINP VINP1 50
-cwvinp1 VINP1 VSSA 20f
-rwvinp2 VINP1 VINP2 50
-cwvinp2 VINP2 VSSA 20f
-rwvinp3 VINP2 VINP3 50
-cwvinp3 VINP3 VSSA 20f
-rwvinn1 VINN VINN1 50
-cwvinn1 VINN1 VSSA 20f
-rwvinn2 VINN1 VINN2 50
-cwvinn2 VINN2 VSSA 20f
-rwvinn3 VINN2 VINN3 50
-cwvinn3 VINN3 VSSA 20f
-rwclk1 CLK0 CLK1 50
-cwclk1 CLK1 VSSA 20f
-rwclk2 CLK1 CLK2 50
-cwclk2 CLK2 VSSA 20f
-rwclk3 CLK2 CLK3 50
-cwclk3 CLK3 VSSA 20f
+* line resistance
+* Each long line runs 310 um of Metal4 across the 31 drawn slices at their 10 um pitch (0.3 um wide, 88 mohm/sq),
+* cut into three sections; slices 0 to 10, 11 to 20 and 21 to 30 hang on nodes 1, 2 and 3. The lines'
+* capacitance lies in the drawn slices, whose extraction carries it.
+rwrefcp1 REFCP0 REFCP1 30
+rwrefcp2 REFCP1 REFCP2 30
+rwrefcp3 REFCP2 REFCP3 30
+rwrefcn1 REFCN0 REFCN1 30
+rwrefcn2 REFCN1 REFCN2 30
+rwrefcn3 REFCN2 REFCN3 30
+rwrefup1 REFUP0 REFUP1 30
+rwrefup2 REFUP1 REFUP2 30
+rwrefup3 REFUP2 REFUP3 30
+rwrefun1 REFUN0 REFUN1 30
+rwrefun2 REFUN1 REFUN2 30
+rwrefun3 REFUN2 REFUN3 30
+rwrefdp1 REFDP0 REFDP1 30
+rwrefdp2 REFDP1 REFDP2 30
+rwrefdp3 REFDP2 REFDP3 30
+rwrefdn1 REFDN0 REFDN1 30
+rwrefdn2 REFDN1 REFDN2 30
+rwrefdn3 REFDN2 REFDN3 30
+rwvinp1 VINP VINP1 30
+rwvinp2 VINP1 VINP2 30
+rwvinp3 VINP2 VINP3 30
+rwvinn1 VINN VINN1 30
+rwvinn2 VINN1 VINN2 30
+rwvinn3 VINN2 VINN3 30
+rwclk1 CLK0 CLK1 30
+rwclk2 CLK1 CLK2 30
+rwclk3 CLK2 CLK3 30
+
+* buffer isolation
+* Each buffer drives its line through about 1.1 kOhm and feeds back from its own output, so the line's
+* decoupling adds a zero to the loop rather than a pole.
+xisocp BUFCP REFCP0 VSSA rppd w=1u l=4u
+xisocn BUFCN REFCN0 VSSA rppd w=1u l=4u
+xisoup BUFUP REFUP0 VSSA rppd w=1u l=4u
+xisoun BUFUN REFUN0 VSSA rppd w=1u l=4u
+xisodp BUFDP REFDP0 VSSA rppd w=1u l=4u
+xisodn BUFDN REFDN0 VSSA rppd w=1u l=4u
+
+* line decoupling
+* Every line carries about 0.19 pF for each slice it serves (REFC 21, REFU and REFD 5, the inputs 31), so
+* the kickback of all its slices at a clock edge moves each line by about the same few millivolts. Without it
+* the input lines dipped by 40 mV through the driver and the moved slices flipped up to 8 mV away from
+* their single-slice trip points.
+xdecrefcp1 REFCP1 VSSA cap_cmim w=29.8u l=29.8u
+xdecrefcp2 REFCP2 VSSA cap_cmim w=29.8u l=29.8u
+xdecrefcp3 REFCP3 VSSA cap_cmim w=29.8u l=29.8u
+xdecrefcn1 REFCN1 VSSA cap_cmim w=29.8u l=29.8u
+xdecrefcn2 REFCN2 VSSA cap_cmim w=29.8u l=29.8u
+xdecrefcn3 REFCN3 VSSA cap_cmim w=29.8u l=29.8u
+xdecrefup1 REFUP1 VSSA cap_cmim w=14.9u l=14.9u
+xdecrefup2 REFUP2 VSSA cap_cmim w=14.9u l=14.9u
+xdecrefup3 REFUP3 VSSA cap_cmim w=14.9u l=14.9u
+xdecrefun1 REFUN1 VSSA cap_cmim w=14.9u l=14.9u
+xdecrefun2 REFUN2 VSSA cap_cmim w=14.9u l=14.9u
+xdecrefun3 REFUN3 VSSA cap_cmim w=14.9u l=14.9u
+xdecrefdp1 REFDP1 VSSA cap_cmim w=14.9u l=14.9u
+xdecrefdp2 REFDP2 VSSA cap_cmim w=14.9u l=14.9u
+xdecrefdp3 REFDP3 VSSA cap_cmim w=14.9u l=14.9u
+xdecrefdn1 REFDN1 VSSA cap_cmim w=14.9u l=14.9u
+xdecrefdn2 REFDN2 VSSA cap_cmim w=14.9u l=14.9u
+xdecrefdn3 REFDN3 VSSA cap_cmim w=14.9u l=14.9u
+xdecvinp1 VINP1 VSSA cap_cmim w=36.5u l=36.5u
+xdecvinp2 VINP2 VSSA cap_cmim w=36.5u l=36.5u
+xdecvinp3 VINP3 VSSA cap_cmim w=36.5u l=36.5u
+xdecvinn1 VINN1 VSSA cap_cmim w=36.5u l=36.5u
+xdecvinn2 VINN2 VSSA cap_cmim w=36.5u l=36.5u
+xdecvinn3 VINN3 VSSA cap_cmim w=36.5u l=36.5u
 
 * slices
 xslice0 CLK1 VINP1 VINN1 REFCP1 REFCN1 REFUP1 REFUN1 REFDP1 REFDN1 SEL1 SEL0 DOUT0 VDDA VSSA slice

@@ -25,8 +25,13 @@ xm6 OUT n2 VDD VDD sg13_lv_pmos w=24u l=0.5u ng=3  $ twelve times xm4, so no sys
 xm7 OUT VBN sink_foot VSS sg13_lv_nmos w=90u l=0.5u ng=9  $ 120 uA sink at tt, its larger V_DS adds to the width ratio
 xm9 sink_foot pdb VSS VSS sg13_lv_nmos w=60u l=0.13u ng=6  $ 2 mV drop at the 200 uA sink of ff, since 5 mV already cost 7% of the sink current
 
+* Lift the output to VDD in power-down. Behind its isolation resistor the output otherwise floats, and the
+* macro's power-down operating point failed at ss. Grounding it instead needed a clamp on n2 to keep xm6
+* off, and n2 then took 25 ns longer to slew down on wake at ss.
+xm10 OUT pdb VDD VDD sg13_lv_pmos w=2u l=0.13u  $ off with its own source and gate at VDD while active
+
 * Miller compensation
-xrz n2 zc VSS rppd w=1u l=3u  $ about 0.8 kOhm, above 1/gm of xm6 so the zero moves to the left half-plane
-xcc zc OUT cap_cmim w=21u l=21u  $ 0.66 pF, 50 degrees of margin at ff with the full line
+xrz n2 zc VSS rppd w=1u l=6u  $ about 1.6 kOhm, well above 1/gm of xm6, puts the zero in the left half-plane near 150 MHz
+xcc zc OUT cap_cmim w=21u l=21u  $ 0.66 pF
 
 .ends refbuf

@@ -3,6 +3,7 @@
 import argparse
 import json
 import os
+import re
 import sys
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
@@ -11,10 +12,35 @@ from . import mismatch, spice
 
 SLICES = 31
 LINES = ("CP", "CN", "UP", "UN", "DP", "DN")
+INPUTS = ("INP", "INN")
 SELECTS = {"C": (0, 0), "U": (0, 1), "D": (1, 0)}
 SEARCH_MV = 150.0
 STEPS = 12
-BUFFER_OHMS = 200.0
+CORE = spice.ROOT / "spice" / "adc_core.spice"
+SLICE_PORTS = ("CLK", "INP", "INN", "REFCP", "REFCN", "REFUP", "REFUN", "REFDP", "REFDN", "SEL1", "SEL0", "DOUT",
+               "VDD", "VSS")
+PASSIVES = ("rppd", "cap_cmim")
+SUPPLIES = {"VDDA", "VSSA"}
+NUMBER = re.compile(r"^[-+.\d]")
+DRIVER_OHMS = 100.0
+
+# Closed-loop output impedance of refbuf as (r0 + L) in parallel with r_high and (r_c + c_out), fitted to its
+# AC output impedance from 1 to 500 MHz (benches/kick_zout.sp compares the two).
+BUFFER_FIT = {
+    "tt": {"r0": 58.6, "l": 4.296e-6, "r_high": 1191.0, "r_c": 1187.0, "c_out": 214.2e-15},
+    "ss": {"r0": 61.9, "l": 7.217e-6, "r_high": 1425.0, "r_c": 1294.0, "c_out": 221.8e-15},
+    "ff": {"r0": 55.8, "l": 2.922e-6, "r_high": 1059.0, "r_c": 1084.0, "c_out": 210.7e-15},
+}
+
+# Small-signal load of one other slice on a line node, with the trim's split of the slices between the lines.
+SELECTED_FF = 21.0
+UNSELECTED_FF = 2.9
+INPUT_FF = 0.8
+SPLIT = {"C": 21, "U": 5, "D": 5}
+
+
+class NetlistError(ValueError):
+    pass
 
 
 def nominal_references(corner):
@@ -23,30 +49,163 @@ def nominal_references(corner):
     return {"CP": vcm, "CN": vcm, "UP": vcm + 0.015, "UN": vcm - 0.015, "DP": vcm - 0.015, "DN": vcm + 0.015}
 
 
-def trip_deck(corner, index, seed, references, line="C"):
-    """One slice between real source impedances, bisected inside one ngspice run."""
+def core_statements(text):
+    """The instance lines of the adc_core subcircuit as word lists."""
+    statements, inside, found = [], False, False
+    for line in mismatch.logical_lines(text):
+        words = line.split()
+        if words[0].lower() == ".subckt":
+            inside = len(words) > 1 and words[1].lower() == "adc_core"
+            found = found or inside
+        elif words[0].lower() == ".ends":
+            inside = False
+        elif inside:
+            statements.append(words)
+    if not found or not statements:
+        raise NetlistError("no adc_core subcircuit with instances")
+    return statements
+
+
+def terminals(words):
+    """The nodes of a resistor or capacitor of adc_core, or None for anything else."""
+    plain = [word for word in words if "=" not in word]
+    kind = words[0][0].lower()
+    if kind in "rc" and len(plain) >= 4:
+        return [node.upper() for node in plain[1:3]]
+    if kind == "x" and plain[-1].lower() in PASSIVES and len(plain) >= 4:
+        return [node.upper() for node in plain[1:-1]]
+    return None
+
+
+def line_network(text, net, index):
+    """The driven node, slice index's node and the passive elements of one line of adc_core.
+
+    net is CP to DN for a reference line, driven at its buffer's output, or INP, INN for an input line, driven
+    at its port. The line is every node that the resistors reach from the driven node, with the capacitors on
+    those nodes.
+    """
+    statements = core_statements(text)
+    slices = [words for words in statements if words[0].lower() == f"xslice{index}"]
+    if len(slices) != 1 or len(slices[0]) != len(SLICE_PORTS) + 2:
+        raise NetlistError(f"adc_core has no instance xslice{index} with {len(SLICE_PORTS)} ports")
+    tap = slices[0][1 + SLICE_PORTS.index(net if net in INPUTS else "REF" + net)].upper()
+    if net in INPUTS:
+        drive = "V" + net
+    else:
+        buffers = [words for words in statements if words[0].lower() == f"xbuf{net.lower()}"]
+        if len(buffers) != 1 or len(buffers[0]) != 9:
+            raise NetlistError(f"adc_core has no buffer xbuf{net.lower()} with 7 ports")
+        drive = buffers[0][3].upper()
+
+    # walk the resistors from the driven node
+    passives = [(words, nodes) for words in statements if (nodes := terminals(words))]
+    resistors = [nodes for words, nodes in passives if words[0][0].lower() == "r" or "rppd" in map(str.lower, words)]
+    line = {drive}
+    grown = True
+    while grown:
+        grown = False
+        for nodes in resistors:
+            ends = set(nodes[:2])
+            if ends & line and not ends <= line and not ends & SUPPLIES:
+                line |= ends
+                grown = True
+    if tap not in line:
+        raise NetlistError(f"line {net}: slice {index} sits on {tap}, which no resistor connects to {drive}")
+
+    # keep what lies on the line, each element to ground or between line nodes
+    elements = []
+    for words, nodes in passives:
+        if nodes[0] in line or nodes[1] in line:
+            if any(node not in line and node != "VSSA" for node in nodes):
+                raise NetlistError(f"line {net}: {words[0]} leaves the line for {', '.join(nodes)}")
+            elements.append(words)
+    return drive, tap, elements
+
+
+def slices_on(text, node):
+    """The number of slices with a port on a node of adc_core."""
+    return sum(1 for words in core_statements(text)
+               if words[0].lower().startswith("xslice") and node in (word.upper() for word in words[1:-1]))
+
+
+def bench_element(words, prefix):
+    """An adc_core element renamed for the bench, with VSSA as ground."""
+    out = [f"{words[0][0]}{prefix}_{words[0][1:]}"]
+    for word in words[1:]:
+        if "=" in word or NUMBER.match(word) or word.lower() in PASSIVES:
+            out.append(word)
+        elif word.upper() == "VSSA":
+            out.append("0")
+        else:
+            out.append(f"{prefix}_{word.lower()}")
+    return " ".join(out)
+
+
+def line_lines(text, net, index, per_slice_ff):
+    """A line of adc_core for the bench and the other slices' load on each of its nodes."""
+    prefix = net.lower()
+    drive, tap, elements = line_network(text, net, index)
+    lines = [bench_element(words, prefix) for words in elements]
+    nodes = sorted({node for words in elements for node in terminals(words)} - {"VSSA"})
+    for node in nodes:
+        others = slices_on(text, node) - (node == tap)
+        if others > 0:
+            lines.append(f"cload_{prefix}_{node.lower()} {prefix}_{node.lower()} 0 {others * per_slice_ff:.4g}f")
+    return f"{prefix}_{drive.lower()}", f"{prefix}_{tap.lower()}", lines
+
+
+def network_lines(corner, index, references, text):
+    """Reference lines through the buffers' fitted output impedance and input lines through the driver."""
+    if corner.process not in BUFFER_FIT:
+        raise NetlistError(f"no buffer impedance fitted at {corner.name}")
+    fit = BUFFER_FIT[corner.process]
+    vcm = corner.param("vcm")
+    lines, taps = [], {}
+    for net in LINES:
+        name = net.lower()
+        load = (SPLIT[net[0]] * SELECTED_FF + (SLICES - SPLIT[net[0]]) * UNSELECTED_FF) / SLICES
+        out, taps[net], wiring = line_lines(text, net, index, load)
+
+        # buffer output impedance
+        lines += [f"vref{name} ref{name}_source 0 dc {references[net]:.6f}",
+                  f"rbuf{name} ref{name}_source ref{name}_inductor {fit['r0']:g}",
+                  f"lbuf{name} ref{name}_inductor {out} {fit['l']:g}",
+                  f"rbufhigh{name} ref{name}_source {out} {fit['r_high']:g}",
+                  f"rbufout{name} {out} ref{name}_output {fit['r_c']:g}",
+                  f"cbufout{name} ref{name}_output 0 {fit['c_out']:g}"]
+        lines += wiring
+    for net in INPUTS:
+        name = net.lower()
+        out, taps[net], wiring = line_lines(text, net, index, INPUT_FF)
+        lines += [f"v{name} {name}_source 0 dc {vcm:g}", f"r{name} {name}_source {out} {DRIVER_OHMS:g}"]
+        lines += wiring
+    return lines, taps
+
+
+def trip_deck(corner, index, seed, references, line="C", core=CORE):
+    """One slice on the macro's own lines and decoupling, bisected inside one ngspice run."""
     vdd, vcm = corner.vdd, corner.param("vcm")
     sel1, sel0 = SELECTS[line]
+    text = Path(core).read_text()
     lines = [f"* slice {index} trip search", spice.header(corner), spice.cells(corner, extra=(), blocks=spice.SLICE)]
 
     # supplies and clock
     lines += [f"vdd vdd 0 {vdd:g}", f"vclock clock_source 0 pulse(0 {vdd:g} 5n 60p 60p 9.94n 20n)",
               "rclock clock_source clock 100", "cclock clock 0 5f"]
 
-    # input through the driver's impedance
-    lines += [f"vinp inp_source 0 dc {vcm:g}", f"vinn inn_source 0 dc {vcm:g}",
-              "rinp inp_source inp 100", "rinn inn_source inn 100", "cinp inp 0 60f", "cinn inn 0 60f"]
-
-    # reference lines through the buffer's output impedance
-    for name in LINES:
-        lines += [f"vref{name.lower()} ref{name.lower()}_source 0 dc {references[name]:.6f}",
-                  f"rref{name.lower()} ref{name.lower()}_source ref{name.lower()} {BUFFER_OHMS:g}",
-                  f"cref{name.lower()} ref{name.lower()} 0 60f"]
+    # Build the lines as the macro has them. The other slices load them but do not kick them, which the
+    # lines' decoupling in adc_core keeps to a few millivolts at the clock edge.
+    network, taps = network_lines(corner, index, references, text)
+    lines += network
 
     # select lines and the slice
+    ports = " ".join(taps[net] for net in (*INPUTS, *LINES))
     lines += [f"vsel1 sel1 0 dc {vdd * sel1:g}", f"vsel0 sel0 0 dc {vdd * sel0:g}",
-              "xslice clock inp inn refcp refcn refup refun refdp refdn sel1 sel0 dout vdd 0 slice",
-              "cdout dout 0 10f"]
+              f"xslice clock {ports} sel1 sel0 dout vdd 0 slice", "cdout dout 0 10f"]
+
+    # Start the latch decided. The operating point leaves it metastable, and at ff one bisection step then
+    # stopped at the first clock edge with a time step too small.
+    lines += [".ic v(dout)=0"]
 
     # A step of 100 ps and trtol=1 keep the regeneration accurate to well under 0.1 mV.
     lines += [".option trtol=1 noopiter"]
