@@ -188,12 +188,28 @@ VALID at the earliest release phase
 Flip points of moved slices at ff
    On the macro's ramp at ff the slices on REFU flipped up to 8 mV above their bisected trip points and
    those on REFD up to 7 mV below, while the centre slices stayed within about 3.5 mV. The single-slice
-   bench drives each line through a fixed 200 ohm, but in the macro the shifted lines carry the kickback of
-   their five slices and the load of 26 off gates, and their buffers do not bring them back within the half
-   period. One slice that should have flipped did not, which stopped the first ramp run at ff, so the ramp
-   now reports such a slice with a bound in place of a distance. The span at ff fell to 28 codes. Not yet
-   fixed; the likely cure is a lower buffer output impedance at the clock frequency or decoupling on the
-   shifted lines.
+   bench drove each line through a fixed 200 ohm, but in the macro each line carries the kickback of all
+   its slices at once, and the input lines dipped by 40 mV through their driver. One slice that should have
+   flipped did not, which stopped the first ramp run at ff, so the ramp reports such a slice with a bound
+   in place of a distance. Every reference and input line is now decoupled with MIM capacitance in
+   proportion to the slices that it serves (about 0.19 pF a slice, so REFC 4 pF, REFU and REFD 1 pF,
+   VINP and VINN 6 pF), so that a clock edge moves every line alike, and each buffer drives its line through
+   about 1.1 kOhm of rppd and feeds back from its own output, so that the decoupling adds a zero to its loop
+   rather than a pole. The threshold bench now drives each line through a network fitted to the buffer's
+   closed-loop output impedance (``buffer_zout_fit``, within 5% from 1 to 300 MHz) with the line and its
+   decoupling from ``adc_core`` behind it, and loads it with the other slices. On the schematic at ff the
+   flips then came within 0.91 mV (``python3 -m window_adc.ramp --corner ff``, seed 7), and the macro ran
+   about 2.5 times faster, with fewer time steps lost to the kickback.
+
+Miller zero of the buffer
+   With the isolation resistor and the line decoupling the buffer's margin at ff fell, so the zero resistor
+   went from about 0.8 to 1.6 kOhm, which puts the zero in the left half-plane near 150 MHz. The margin is
+   59.1 degrees at ff and 61.8 and 63.8 at tt and ss (``refbuf_ac``), against 52.3 before.
+
+Floating buffer output in power-down
+   Behind its isolation resistor the buffer's output floated in power-down, and the macro's power-down
+   operating point failed at ss. A small PMOS lifts the output to VDD while PD is high. Grounding it
+   instead needed a clamp on the second stage's gate and slowed the wake at ss.
 
 Macro run time in CI
    One macro ramp ran 27 minutes on one thread inside a ramp bench of 30 to 34 minutes, which set the wall
@@ -230,7 +246,10 @@ Clock coupling into REFCP
    ramp``, seed 7). The tail's clock line ran next to REFCP, which picked up 1.3 fF from it in every slice
    and REFCN none, so each clock edge of the 31 slices lifted REFCP alone, where the single-slice bench saw
    one slice's share. A VSS line on Metal4 now shields the reference lines from the clock line, and the
-   coupling from CLK to any reference line is below 0.01 fF a slice.
+   coupling from CLK to any reference line is below 0.01 fF a slice. The shield moved the slice's trip
+   point without mismatch to -1.57 mV at tt, -1.72 mV at ss and -1.94 mV at ff (``signoff run
+   signoff/slice.toml`` in the ``.ci/run`` of commit 824a24c), and with it the flips on the macro's ramp
+   came within 1.59, 2.68 and 1.95 mV of the trip points at tt, ss and ff.
 
 Seeded mismatch on extracted devices
    Extraction renumbers the devices, so the seeded draw can't name them by their schematic paths, and the

@@ -68,8 +68,9 @@ test is not built yet, and the item stands in signoff/pending.
      - medium
      - At ss, 1.08 V and -40 C a PMOS or complementary buffer pair has no headroom over 0.536 to 0.664 V.
      - Long NMOS input pair in weak inversion with a low tail saturation voltage.
-     - Run: ``benches/refbuf_dc.sp`` at every corner (0.63 mV worst offset over the ladder range at ss,
-       140 mV of tail headroom), and ``buffer_phase_margin`` at every corner.
+     - Run: ``benches/refbuf_dc.sp`` at ss in every sign-off, as the project's rows ``buffer_tail_headroom``
+       (100 mV or more, 139.8 mV) and ``buffer_offset`` (5 mV or less over 10 mismatch samples, 3.78 mV),
+       and ``buffer_phase_margin`` at every corner (59.1 to 63.8 degrees).
    * - R9
      - medium
      - The macro holds about 2,700 PSP devices, so an ss ramp may run past CI's aim.
@@ -77,8 +78,9 @@ test is not built yet, and the item stands in signoff/pending.
        first full run, and each macro run's CPU time printed.
      - Run: five ss cycles of the macro took 232 CPU seconds (110 ns from the operating point, with KLU)
        before the first full run. The macro decks use KLU, without which the ss ramp and wake ran past
-       their time-outs. The ramp bench prints ``macro_cpu_s``, and the README records the macro CPU times
-       and the CI wall time.
+       their time-outs, and the ramp runs in two segments side by side. In the ``.ci/run`` of commit
+       824a24c the macro part of the ramp took 684 to 813 CPU seconds a corner and the whole of
+       ``make test`` 17.5 minutes of wall time and 106 CPU minutes on 8 cores.
 
 Second review
 -------------
@@ -146,13 +148,24 @@ The sign-off run of commit ea358b2 showed four more cases. The table gives the s
      - high
      - At ff the moved slices flipped on the macro's ramp up to 7.9 mV from their bisected trip points (REFU
        late, REFD early), while the trim and the model take the bisected points.
-     - KICKBACK_FIX
-     - KICKBACK_RUN
+     - Every reference and input line is decoupled with MIM capacitance in proportion to the slices that
+       it serves, about 0.19 pF a slice, so that a clock edge moves every line alike, and each buffer drives
+       its line through about 1.1 kOhm of rppd, which makes the decoupling a zero of its loop. The threshold
+       bench drives each line through a network fitted to the buffer's output impedance, with the line of
+       ``adc_core`` behind it. In the drawn slice, a VSS line shields REFCP from the tail's clock line.
+     - Run: the project's row ``flip_distance`` (at most 3 mV) with the extracted slice gave 1.45 mV at tt,
+       2.69 mV at ss and 2.51 mV at ff (``signoff sim`` of the ramp bench on commit e1a4a07 with the line
+       decoupling), and 2.25 to 2.77 mV at ss for seeds 1 to 3 (``make seeds``). The row
+       ``buffer_zout_fit`` holds the fitted network within 10% of the buffer from 1 to 300 MHz.
    * - T2
      - medium
      - Thin margins at ff: buffer phase margin 52.3 degrees against 50, span 28 codes against 28.
-     - MARGIN_FIX
-     - MARGIN_RUN
+     - The Miller zero resistor went from about 0.8 to 1.6 kOhm, and the line decoupling behind the
+       isolation resistor adds a zero to the loop. With the flips back at their trip points, the span that
+       the trim aims at holds on the macro.
+     - Run: ``buffer_phase_margin`` is 59 to 64 degrees at tt, ss and ff and 58.7 to 67.9 degrees at the
+       crossings (``refbuf_ac``, schematic), and ``conversion_span`` 29, 30 and 30 codes with the extracted
+       slice (the ramp runs of T1).
    * - T3
      - low
      - The ladder was written out device by device (873 lines), so a size or a tap could not be checked by
@@ -166,4 +179,6 @@ The sign-off run of commit ea358b2 showed four more cases. The table gives the s
      - The macro ramp runs at a relative tolerance of 1e-3, so a numerical error could be taken for
        kickback.
      - The tt ramp is run once at 1e-4 as well, outside CI, and each slice's flip is compared.
-     - RELTOL_RUN
+     - Run: at tt (schematic, seed 7) the ramp at 1e-4 gave the same decision of every slice in every
+       cycle as at 1e-3, so no slice's flip moved by a ramp step (1.55 mV), and the same n_H on all 40
+       cycles; the macro took 1,172 CPU seconds against 439.

@@ -25,46 +25,72 @@ return valid codes within 200 ns of waking.
 
 ## Results
 
-Every figure below comes from the schematic (no block is drawn yet), from one `signoff run signoff/adc.toml`
-in a fresh clone of commit 98863e0 on 8 cores (`.ci/run`, 36 minutes), with mismatch seed 7 where the seed's
-draw is used. The limits are the specification's, except the last three wake rows, which are the project's.
-That run ended SIGNOFF OPEN, with only the model's and the logic's rows open.
+The figures below come from one `.ci/run` of commit 824a24c in a fresh clone with an empty HOME, on 8
+cores: `signoff run signoff/slice.toml` ended SIGNOFF PASS and `signoff run signoff/adc.toml` ended SIGNOFF
+OPEN with only the model's and the logic's rows open. Every macro row simulates the 31 slices as drawn and
+extracted (capacitance only) with the other blocks as schematics, and uses mismatch seed 7 where the seed's
+draw is used. The limits are the specification's, except the rows marked "project". The margin is the
+figure's distance to its limit at the worst corner.
 
-| row | limit | tt, 1.2 V, 27 C | ss, 1.08 V, -40 C | ff, 1.32 V, 105 C |
+| row | limit | tt, 1.2 V, 27 C | ss, 1.08 V, -40 C | ff, 1.32 V, 105 C | margin |
+|---|---|---|---|---|---|
+| conversion_span, trimmed macro on a 40-cycle ramp across plus and minus sigma_OS | 28 codes or more | 29 | 30 | 30 | 1 code (tt) |
+| conversion_monotonic, sum of code decreases on the ramp | 0 | 0 | | | 0 |
+| flip_distance (project), largest distance of a slice's flip on the ramp from its bisected trip point | 3 mV or less | 1.59 mV | 2.68 mV | 1.95 mV | 0.32 mV (ss) |
+| active_current, mean VDDA current at 50 MS/s, logic excluded | 5.5 mA or less | 1.03 mA | | | 4.47 mA |
+| wake, PD released just after a rising edge, to the first valid code that stays within 1 code | 200 ns or less | 144.8 ns | 144.8 ns | 144.8 ns | 55.2 ns |
+| wake_100ns (stretch) | 100 ns or less | 144.8 ns, missed | 144.8 ns, missed | 144.8 ns, missed | missed by 44.8 ns |
+| wake_early (project), PD released just before a rising edge | 200 ns or less | 125.2 ns | 125.2 ns | 125.2 ns | 74.8 ns |
+| wake_valid_codes and wake_early_valid_codes (project), VALID codes more than 1 code off | 0 | 0, 0 | 0, 0 | 0, 0 | 0 |
+| pd_current, VDDA plus VREF in power-down, clock stopped | 10 uA or less | | | 3.94 uA | 6.06 uA |
+| slice_resolve, 1 mV beyond the slice's own trip point | 4 ns or less | | 3.45 ns | | 0.55 ns |
+| slice_resolve_mismatch, worst of 10 samples | 4 ns or less | | 3.65 ns | | 0.35 ns |
+| offset_spread, sigma of the trip point over 30 samples | 20 to 40 mV | 30.4 mV | | | 9.6 mV |
+| buffer_phase_margin, worse of no slice and 31 slices on the line | 50 degrees or more | 61.8 | 63.8 | 59.1 | 9.1 degrees (ff) |
+| bias_startup, later of supply ramp and PD release to 5% | 100 ns or less | 30.0 ns | 68.9 ns | 27.9 ns | 31.1 ns (ss) |
+| buffer_offset (project), worst offset over the ladder range, 10 samples | 5 mV or less | | 3.78 mV | | 1.22 mV |
+| buffer_tail_headroom (project), tail V_DS less V_DS,sat at 0.536 V | 100 mV or more | | 139.8 mV | | 39.8 mV |
+| buffer_zout_fit (project), threshold bench's buffer network against the buffer, 1 to 300 MHz | 10% or less | 3.9% | 4.6% | 3.5% | 5.4% (ss) |
+| model_agreement, sndr_yield, osdm_gain | | not built | not built | not built | |
+
+The slice alone, as drawn (`signoff run signoff/slice.toml` in the same run), resolves 1 mV beyond its trip
+point in 1.10 ns at tt, 3.45 ns at ss and 0.62 ns at ff (slice_resolve_extracted, 4 ns or less), against
+0.72, 2.21 and 0.43 ns on the schematic. Without mismatch it trips at -1.57 mV at tt, -1.72 mV at ss and -1.94 mV
+at ff. The drawn slice is 10.00 by 30.46 um, so 31 slices abut in a row 310 um long.
+
+The ramp bench also prints the trim (sigma_OS of seed 7 is 30.9 mV at tt, 27.3 mV at ss and 33.0 mV at ff),
+the gain ratio of each moved slice (0.57 to 1.32), and each slice's flip distance. The ramp has no code
+decrease at any corner and draws 0.63 mA at ss and 1.59 mA at ff. The wake benches start from the worst
+power-down state, with the input alternating between +0.7 and -0.7 sigma_OS (plus and minus 20.3 mV) from
+one conversion to the next, so that unsettled shifts on REFU and REFD show on both sides of the window.
+VALID, five cycles after the synchronised release, sets both wake times.
+
+### Mismatch seeds
+
+`make seeds` trims and ramps the macro at ss for seeds 1 to 3 side by side, with the extracted slice (run
+on the working tree of commit e1a4a07 with the line decoupling of b4c1353, before the line resistance was
+set from the drawn pitch). Every seed meets the ramp's rows.
+
+| seed | sigma_OS | span | code drops | worst flip distance |
 |---|---|---|---|---|
-| conversion_span, trimmed macro on a 40-cycle ramp across plus and minus sigma_OS | 28 codes or more | 29 | 30 | 28 |
-| conversion_monotonic, sum of code decreases on the ramp | 0 | 0 | | |
-| active_current, mean VDDA current at 50 MS/s, logic excluded | 5.5 mA or less | 0.99 mA | | |
-| wake, PD released just after a rising edge, to the first valid code that stays within 1 code | 200 ns or less | 144.8 ns | 144.8 ns | 144.8 ns |
-| wake_100ns (stretch) | 100 ns or less | 144.8 ns, missed | 144.8 ns, missed | 144.8 ns, missed |
-| pd_current, VDDA plus VREF in power-down, clock stopped | 10 uA or less | | | 3.0 uA |
-| slice_resolve, 1 mV beyond the slice's own trip point | 4 ns or less | | 2.21 ns | |
-| slice_resolve_mismatch, worst of 10 samples | 4 ns or less | | 2.44 ns | |
-| offset_spread, sigma of the trip point over 30 samples | 20 to 40 mV | 31.4 mV | | |
-| buffer_phase_margin, worse of no slice and 31 slices on the line | 50 degrees or more | 57.0 | 62.6 | 52.3 |
-| bias_startup, later of supply ramp and PD release to 5% | 100 ns or less | 25.3 ns | 58.4 ns | 26.9 ns |
-| wake_early, PD released just before a rising edge | 200 ns or less | 125.2 ns | 125.2 ns | 125.2 ns |
-| wake_valid_codes and wake_early_valid_codes, VALID codes more than 1 code off | 0 | 0, 0 | 0, 0 | 0, 0 |
-| model_agreement, sndr_yield, osdm_gain | | not built | not built | not built |
+| 1 | 28.4 mV | 28 codes | 0 | 2.77 mV (slice 5) |
+| 2 | 29.3 mV | 30 codes | 0 | 2.25 mV (slice 11) |
+| 3 | 26.1 mV | 30 codes | 0 | 2.62 mV (slice 10) |
+| 7 (sign-off) | 27.3 mV | 30 codes | 0 | 2.68 mV (slice 13) |
 
-The wake benches start from the worst power-down state, with the input alternating between +0.7 and -0.7
-sigma_OS (plus and minus 20.3 mV) from one conversion to the next, so that unsettled shifts on REFU and REFD
-show on both sides of the window; at zero input their errors cancel. VALID, five cycles after the
-synchronised release, sets both wake times; at ss the last code more than 1 code off came one cycle before
-the first VALID of the earliest release phase.
+### Crossings
 
-The ramp bench also prints the trim (sigma_OS of seed 7 is 29.0 mV at tt, 26.6 mV at ss and 30.3 mV at ff),
-the gain ratio of each moved slice, and for each slice the distance between its flip on the macro's ramp and
-its bisected trip point (at most 2.1 mV at tt, 1.5 mV at ss and 7.9 mV at ff, where the slices on the shifted
-lines flip late or early; see doc/design_notes.rst). The ramp has no code decrease at any corner and draws
-0.59 mA at ss and 1.55 mA at ff. The logic's and the model's rows stand in `signoff/pending`.
+`make crossings` runs each block's shortest bench on the schematic at the crossings of the ranges that the
+corners leave out (ff at 1.08 V and 105 C, ss at 1.32 V and -40 C, ss transistors with bcs resistors and
+capacitors at 1.08 V and -40 C, ff transistors with wcs passives at 1.32 V and 105 C) and the wake bench at
+ff, 1.08 V and 105 C. doc/crossings.rst holds the table, which the run writes.
 
 ## Pins
 
 | pin | direction | function |
 |---|---|---|
 | VDDA, VSSA | supply | analog supply, 1.08 to 1.32 V |
-| VREF | input | bench reference, 0.9 V, feeding only the ladder |
+| VREF | input | bench reference, 0.9 V, feeding only the ladder's string (about 0.4 mA) |
 | VINP, VINN | input | differential input, common mode 0.6 V |
 | CLK | input | 50 MHz clock; the comparators evaluate while CLK is high |
 | PD | input | power-down, active high, also the asynchronous reset of the logic |
@@ -91,52 +117,79 @@ CP - CN = 2 (c_CP - c_CN) mV.
 ## Running it
 
 The project needs the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45 with the kit's OSDI models, Icarus
-Verilog 13 (for the logic co-simulated through ngspice's d_cosim), Python 3.11 with numpy and pytest, and
-`signoff`, the project's sign-off tool. On a fresh machine with those tools, these two commands set up and
-run the main job (the trimmed ramp of the whole macro at the typical corner) and then the tests:
+Verilog 13 (for the logic co-simulated through ngspice's d_cosim), Python 3.11 with numpy, pytest and
+klayout, and `signoff`, the project's sign-off tool, which Magic, netgen and KLayout serve for the drawn
+slice. On a fresh machine with those tools, these two commands set up and run the main job (the trimmed
+ramp of the whole macro at the typical corner) and then the tests:
 
 ```
 python3 -m pip install -r requirements.txt && make ramp
 make test
 ```
 
-`make test` runs the pytest suite and then `signoff run signoff/adc.toml`, and prints `signoff/pending`. The
-last line of a sign-off run is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
-everything that failed is listed in `signoff/pending`, the one list of figures not yet met and parts of the
-specification not yet built, each with its reason.
+`make test` runs the pytest suite, draws the slice, runs `signoff run signoff/slice.toml` and `signoff run
+signoff/adc.toml`, and prints `signoff/pending`. The last line of a sign-off run is its verdict, and only
+SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`,
+the one list of figures not yet met and parts of the specification not yet built, each with its reason.
 
 | target | what it does | results |
 |---|---|---|
 | `make thresholds CORNER=ss SEED=7` | bisects each slice's trip point to 0.1 mV in a single-slice bench, in parallel | build/thresholds/ |
 | `make trim SEED=7` | reference levels, trip points, searched trim, moved slices bisected again, codes chosen again | build/trim/ |
-| `make ramp` | trim, then the whole trimmed macro with the logic co-simulated on a 40-cycle ramp | build/ramp/ |
-| `make wake` | PD released from the worst power-down state just after (`wake`) and just before (`wake_early`) a rising clock edge, with the input alternating between +0.7 and -0.7 sigma_OS | build/wake/ |
-| `make test` | pytest, then the whole sign-off | build/signoff/ |
+| `make ramp` | trim, then the whole trimmed macro with the logic co-simulated on a 40-cycle ramp, in two segments side by side | build/ramp/ |
+| `make wake` | PD released from the worst power-down state just after (`wake`) and just before (`wake_early`) a rising clock edge | build/wake/ |
+| `make slice` | draws the slice (layout/slice.py), its picture doc/slice_layout.png, and signs it off | build/slice/, build/signoff/slice/ |
+| `make seeds` | extracts the slice and ramps seeds 1 to 3 at ss on it, side by side | build/seeds/ |
+| `make crossings` | each block's shortest bench at the crossings of the ranges, written to doc/crossings.rst | build/crossings/ |
+| `make test` | pytest, then both sign-offs | build/signoff/ |
 
 `CORNER` is tt, ss or ff (default tt), `SEED` the mismatch seed (default 7) and `WORKERS` the number of
-parallel ngspice runs (default: every core). Each ngspice run uses one thread.
+parallel ngspice runs (default: every core). Each ngspice run uses one thread. Outside signoff the benches
+take the slice's schematic, unless `SLICE_NETLIST` names its extracted netlist (`signoff extract
+signoff/slice.toml slice` writes build/extracted/slice.spice).
+
+## Slice layout
+
+![slice layout](doc/slice_layout.png)
+
+layout/slice.py draws the slice with the kit's PCells in one cell 10 um wide, so that slices abut in a row.
+From the bottom it holds the SR latch, the comparator's PMOS row, its latch NMOS, the input and reference
+pairs, the tail and kickback capacitors, the six transmission gates of the selector and the select decode.
+The comparator is mirrored about the cell's middle. The input and reference pairs sit in one
+common-centroid row with a dummy at each end (dummy, xm1, xm2, xm4, xm3, dummy), and the two kickback
+capacitors sit at the two ends of the tail row. The reference lines, INP, INN and CLK run across the cell on
+Metal4, VDD and VSS on Metal3 tied by Metal5 straps, and a VSS line on Metal4 shields the reference lines
+from the tail's clock line. The ports are labelled on metal in the top cell. The GDS is built under
+build/slice/ and is never committed. tests/faults/slice_swapped_reference_lines.patch swaps two reference
+lines in the script, and LVS catches it.
 
 ## Mismatch by seed
 
 The thresholds are the comparators' own offsets, so every simulation that depends on them uses one draw.
 `window_adc.mismatch` draws, for a seed and a device path relative to its slice or buffer
 (`slice5/xcmp.xm1`), a threshold shift and a current-factor error from the kit's Pelgrom coefficients and
-writes them as `alter` lines of delvto and factuo. The single-slice benches and the macro name slice k alike,
-so both see the same offsets, and the ramp bench prints for every slice the distance between its flip point
-on the ramp and its bisected trip point. Benches that draw the kit's own mismatch (a row's samples) never load
-this include. `benches/mismatch_seed7.inc` is generated by `python3 -m window_adc.mismatch --seed 7` and a
-test checks that it is current.
+writes them as `alter` lines of delvto and factuo. The coefficients are those of the kit's
+sg13g2_moslv_mismatch.lib (3.9 mV um and 0.5% um for sg13_lv_nmos, 2.2 mV um and 0.33% um for
+sg13_lv_pmos) in the release whose changelog is dated 2024-10-14, and the thresholds follow them. The
+single-slice benches and the macro name slice k alike, so both see the same offsets, and the ramp bench
+prints for every slice the distance between its flip point on the ramp and its bisected trip point.
+
+Extraction renumbers the slice's devices and draws the tail in two fingers, so on an extracted slice the
+draw finds each device by its model and terminal nets (gate, bulk and the drain-source pair, which
+extraction keeps) and gives both fingers their schematic device's draw. The two dummies get none. The
+draw reads the netlist that is simulated ($SIGNOFF_NETLIST under signoff, or SLICE_NETLIST), so the
+single-slice bench and the macro see the same offsets on the extracted slice too. Benches that draw the
+kit's own mismatch (a row's samples) take no seeded draw.
 
 ## Run time
 
 The whole macro holds about 2,700 PSP devices. Its decks use ngspice's KLU solver at a relative tolerance of
-1e-3, at about 1.2 to 1.5 CPU seconds a simulated nanosecond on one thread; nine tenths of that is device
-evaluation. At ss the sparse solver was more than five times slower, which is why the ss ramp and wake ran
-past their time-outs in earlier sign-off runs (see doc/design_notes.rst). Five ss cycles from the operating
-point took 232 CPU seconds (schematic, one ngspice run of the first macro deck, with KLU) before the first
-full run. In the sign-off run above, the macro part of the ramp
-bench took 1,233 CPU seconds at tt, 1,338 at ss and 1,142 at ff, and each ramp bench, trim included, 30 to 34
-minutes of wall time; the whole `.ci/run` took 36 minutes of wall time on 8 cores.
+1e-3; at tt the ramp at 1e-4 gave the same decision of every slice in every cycle (schematic, seed 7). The
+ramp runs in two segments side by side, each from its own operating point with three lead cycles that
+repeat the ramp's steps before it. In the `.ci/run` above, the macro part of the ramp bench took 747 CPU
+seconds at tt, 813 at ss and 684 at ff, and each ramp bench, trim included, 15 to 16 minutes of wall time.
+`make test` took 17.5 minutes of wall time on 8 cores and 106 CPU minutes (user and system, as `times`
+prints them at the end of `.ci/run`).
 
-The package list is numpy and pytest. scipy and klayout, which the specification also names, come with
-the model and the slice layout.
+The package list is numpy, pytest and klayout. scipy, which the specification also names, comes with the
+model.
