@@ -72,9 +72,10 @@ cdout0 dout0 0 10f
 * operating point and nothing in power-down would move it.
 .ic v(dout0)=0 v(dout1)=0 v(dout2)=0 v(dout3)=0 v(dout4)=0 v(dout5)=0 v(dout6)=0 v(dout7)=0 v(dout8)=0 v(dout9)=0 v(dout10)=0 v(dout11)=0 v(dout12)=0 v(dout13)=0 v(dout14)=0 v(dout15)=0 v(dout16)=0 v(dout17)=0 v(dout18)=0 v(dout19)=0 v(dout20)=0 v(dout21)=0 v(dout22)=0 v(dout23)=0 v(dout24)=0 v(dout25)=0 v(dout26)=0 v(dout27)=0 v(dout28)=0 v(dout29)=0 v(dout30)=0
 
-* Shunt every node with 1e12 ohm, because in power-down the buffer outputs and several stack nodes are
-* held by leakage alone, and the operating point at -40 C failed without it. The shunts add at most a few nA.
-.option rshunt=1e12
+* Shunt every node with 1e12 ohm and allow more operating-point iterations, because in power-down several
+* stack nodes are held by leakage alone, and the operating point at -40 C failed without both. The shunts
+* add at most a few nA.
+.option rshunt=1e12 itl1=2000 itl6=2000
 
 * Take the current from a transient, because a failed operating point would silently become one.
 .tran 1n 400n
