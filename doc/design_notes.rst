@@ -87,8 +87,10 @@ Operating point of the ss wake deck
    With the ladder described as a tree, the wake deck's operating point at ss failed with KLU (singular
    matrix at nodes of the string and its switch), before and after the ladder's sizing changed. Every node
    now has a 1e12 ohm shunt (``rshunt``), which adds a few nA at most. The power-down deck has the same
-   shunt, because in power-down the buffer outputs and several stack nodes are held by leakage alone, and
-   its operating point failed at the slow crossings (ss, -40 C, at 1.08 and 1.32 V).
+   shunt and more operating-point iterations (``itl1`` and ``itl6`` of 2000), because in power-down
+   several stack nodes are held by leakage alone, and its operating point failed at the slow crossings
+   (ss, -40 C, at 1.08 and 1.32 V). With the shunt alone it still failed at 1.32 V once the line
+   resistance changed.
 
 The 100 ns wake stretch
    VALID sets the wake time at the late release phase to 64.8 ns plus 20 ns for each VALID cycle after the
