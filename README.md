@@ -83,7 +83,8 @@ set from the drawn pitch). Every seed meets the ramp's rows.
 `make crossings` runs each block's shortest bench on the schematic at the crossings of the ranges that the
 corners leave out (ff at 1.08 V and 105 C, ss at 1.32 V and -40 C, ss transistors with bcs resistors and
 capacitors at 1.08 V and -40 C, ff transistors with wcs passives at 1.32 V and 105 C) and the wake bench at
-ff, 1.08 V and 105 C. doc/crossings.rst holds the table, which the run writes.
+ff, 1.08 V and 105 C. doc/crossings.rst holds the table, which the run writes. Its run on commit 5724a9a
+(the only change in that tree was the table itself) met every row, with no failed run.
 
 ## Pins
 
