@@ -190,8 +190,13 @@ VALID at the earliest release phase
 Flip points of moved slices at ff
    On the macro's ramp at ff the slices on REFU flipped up to 8 mV above their bisected trip points and
    those on REFD up to 7 mV below, while the centre slices stayed within about 3.5 mV. The single-slice
-   bench drove each line through a fixed 200 ohm, but in the macro each line carries the kickback of all
-   its slices at once, and the input lines dipped by 40 mV through their driver. One slice that should have
+   bench drove each line through a fixed 200 ohm. The shifted lines in fact recovered within 0.05 mV before
+   each edge. The input lines did not: all 31 comparators kicked VINP and VINN through the 100 ohm driver,
+   so the input common mode dipped 37 to 48 mV during integration in the macro against 1.8 mV in the
+   single-slice bench, while the reference gates dipped about 13 mV in both. The reference pair was then
+   relatively stronger in the macro, which shows only in the moved slices with their large reference
+   differential. Decoupling the reference lines alone made it worse (9.5 mV at ff), the inputs alone left
+   2.6 mV, and both gave 0.95 mV. One slice that should have
    flipped did not, which stopped the first ramp run at ff, so the ramp reports such a slice with a bound
    in place of a distance. Every reference and input line is now decoupled with MIM capacitance in
    proportion to the slices that it serves (about 0.19 pF a slice, so REFC 4 pF, REFU and REFD 1 pF,
@@ -210,8 +215,13 @@ Miller zero of the buffer
 
 Floating buffer output in power-down
    Behind its isolation resistor the buffer's output floated in power-down, and the macro's power-down
-   operating point failed at ss. A small PMOS lifts the output to VDD while PD is high. Grounding it
-   instead needed a clamp on the second stage's gate and slowed the wake at ss.
+   operating point failed at ss. A small PMOS lifts the output to VDD while PD is high. A pull-down instead
+   drew 2.4 mA at ff, because the output PMOS stayed on, and a clamp of its gate as well slowed the wake at
+   ss by 25 ns. With the output pull-up alone, the second stage's gate n2 can bootstrap above VDD through
+   the Miller capacitor, and on the schematic the early release at ss flagged one code two codes off at
+   the first VALID; with the extracted slice the sign-off run flagged none. A second pull-up on n2, which
+   starts the Miller capacitor near its working charge, was tried on the schematic with the same wake
+   figures and is not yet in the design.
 
 Macro run time in CI
    One macro ramp ran 27 minutes on one thread inside a ramp bench of 30 to 34 minutes, which set the wall

@@ -92,7 +92,7 @@ ff, 1.08 V and 105 C. doc/crossings.rst holds the table, which the run writes. I
 |---|---|---|
 | VDDA, VSSA | supply | analog supply, 1.08 to 1.32 V |
 | VREF | input | bench reference, 0.9 V, feeding only the ladder's string (about 0.4 mA) |
-| VINP, VINN | input | differential input, common mode 0.6 V |
+| VINP, VINN | input | differential input, common mode 0.6 V, about 6 pF each (line decoupling) |
 | CLK | input | 50 MHz clock; the comparators evaluate while CLK is high |
 | PD | input | power-down, active high, also the asynchronous reset of the logic |
 | SEL[61:0] | input | two bits per slice k: 00 REFC, 01 REFU, 10 REFD, 11 REFC |
