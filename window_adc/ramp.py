@@ -23,8 +23,6 @@ VALID_DUE = 5
 PERIOD = 20e-9
 FIRST_EDGE = 10e-9
 LINES = ("CP", "CN", "UP", "UN", "DP", "DN")
-COSIM = spice.ROOT / "benches" / "adc_logic_cosim.inc"
-IMAGE = spice.ROOT / "build" / "rtl" / "adc_logic.vvp"
 
 
 def ramp_inputs(low_mv, high_mv):
@@ -67,12 +65,8 @@ def ramp_deck(corner, seed, result, folder, reltol=1e-3, first=0, stop=CYCLES, l
     lines = [f"* trimmed ramp at {corner.name}, seed {seed}, cycles {first} to {stop - 1}",
              spice.header(corner), spice.cells(corner)]
 
-    # logic image, linked here because ngspice lowers the case of sim_args paths
-    link = Path(folder) / "adc_logic.vvp"
-    link.parent.mkdir(parents=True, exist_ok=True)
-    link.unlink(missing_ok=True)
-    link.symlink_to(IMAGE)
-    lines.append(COSIM.read_text().replace("$ROOT/build/rtl/adc_logic.vvp", "./adc_logic.vvp"))
+    # logic co-simulation
+    lines.append(spice.logic_cosim(folder))
 
     # supplies, reference and clock through their sources' impedance
     lines += [f"vdda vdda 0 {vdd:g}", f"vdd vdd 0 {vdd:g}", f"vref vref_source 0 {corner.param('vref'):g}",

@@ -101,6 +101,19 @@ def cells(corner, extra=("adc_core",), blocks=BLOCKS):
     return "\n".join(lines) + "\n"
 
 
+def logic_cosim(folder):
+    """The logic's co-simulation wrapper for a deck run in folder, with the Icarus image linked there.
+
+    ngspice lowers the case of sim_args paths, so the image is linked into the run folder by a short name.
+    """
+    link = Path(folder) / "adc_logic.vvp"
+    link.parent.mkdir(parents=True, exist_ok=True)
+    link.unlink(missing_ok=True)
+    link.symlink_to(ROOT / "build" / "rtl" / "adc_logic.vvp")
+    text = (ROOT / "benches" / "adc_logic_cosim.inc").read_text()
+    return text.replace("$ROOT/build/rtl/adc_logic.vvp", "./adc_logic.vvp")
+
+
 def environment():
     """ngspice's start-up file: one thread and the kit's compiled models."""
     if os.environ.get("SPICE_USERINIT_DIR"):

@@ -12,8 +12,6 @@ from . import measure, mismatch, spice
 SEED = 7
 STOP_NS = 357
 MACRO = spice.ROOT / "benches" / "wake_macro.inc"
-COSIM = spice.ROOT / "benches" / "adc_logic_cosim.inc"
-IMAGE = spice.ROOT / "build" / "rtl" / "adc_logic.vvp"
 # PD release against the rising edge at 30 ns: late just after it, so the synchroniser sees it a cycle
 # later, early just before it, where VALID comes soonest after the release
 RELEASE_NS = {"late": 30.2, "early": 29.8}
@@ -74,12 +72,8 @@ def wake_deck(corner, phase, folder):
     lines = [f"* wake-up from power-down, PD released {phase} against the edge at 30 ns", spice.header(corner),
              spice.cells(corner)]
 
-    # logic image, linked here because ngspice lowers the case of sim_args paths
-    link = Path(folder) / "adc_logic.vvp"
-    link.parent.mkdir(parents=True, exist_ok=True)
-    link.unlink(missing_ok=True)
-    link.symlink_to(IMAGE)
-    lines.append(COSIM.read_text().replace("$ROOT/build/rtl/adc_logic.vvp", "./adc_logic.vvp"))
+    # logic co-simulation
+    lines.append(spice.logic_cosim(folder))
     lines.append(MACRO.read_text())
 
     # release PD through the driver
