@@ -9,13 +9,14 @@ CORNER_tt := tt_1p20V_27C
 CORNER_ss := ss_1p08V_m40C
 CORNER_ff := ff_1p32V_105C
 
-.PHONY: all thresholds trim ramp wake seeds test pytest signoff clean
+.PHONY: all thresholds trim ramp wake seeds sndr test pytest signoff clean
 
 all: rtl
 
 include mk/logic.mk
 include mk/layout.mk
 include mk/crossings.mk
+include mk/datasheet.mk
 
 thresholds:
 	$(PYTHON) -m window_adc.thresholds --corner $(CORNER) --seed $(SEED) --workers $(WORKERS)
@@ -34,6 +35,12 @@ wake: rtl
 seeds: rtl build/slice/slice.gds
 	$(SIGNOFF) extract signoff/slice.toml slice
 	SLICE_NETLIST=build/extracted/slice.spice $(PYTHON) -m window_adc.seeds --corner ss --seeds 1 2 3
+
+# the model's SNDR over the first SEEDS fixed seeds, at ss unless CORNER is given
+sndr: CORNER = ss
+sndr: SEEDS ?= 50
+sndr:
+	$(PYTHON) -m window_adc.model --corner $(CORNER) --seeds $(SEEDS) --workers $(WORKERS)
 
 pytest:
 	$(PYTHON) -m pytest -q tests

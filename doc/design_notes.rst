@@ -279,3 +279,93 @@ Logic
 Icarus count of ones
    In a testbench, ``$countones`` on an array element gave a wrong count in about half the runs of one
    image. The RTL sums with a plain adder tree and does not use it.
+
+Asynchronous clear lost in synthesis
+   Every register of the logic tested PD and the synchronised release in one condition (``pd ||
+   !running``) under an event list of the clock and PD. Icarus simulated it as intended, but Yosys could
+   not match the condition to the PD edge, so neither of its frontends synthesised the logic. Its Verilog
+   frontend stopped with "Multiple edge sensitive events found for this signal" and read_slang with
+   "condition cannot be matched to any signal from the event list". Each register now tests PD alone and
+   then the release in an ``else if``, which simulates the same for every input, unknown ones included.
+   The ports, the 1.5-cycle latency and the VALID timing are unchanged, and the logic testbench and the
+   reset test pass on it (``make logic-bench``, ``make logic-reset``).
+
+Model
+-----
+
+Selector devices in the thresholds
+   The model first followed the comparator's own devices only. One sensitivity run of every selector and
+   SR latch device, each delvto and factuo stepped by 1 sigma of its own draw and bisected to 0.005 mV on
+   REFC and REFU (extracted slice at ss, ``python3 -m window_adc.blocks --corner ss --device-check`` with
+   ``SLICE_NETLIST``), showed that the transmission gates of the selected line move the trip point by up to
+   0.99 mV (the REFU PMOS) and 0.93 and 0.88 mV (the two REFC PMOS). The kickback at each clock edge
+   recovers through these gates, so a gate's mismatch leaves REFP and REFN apart at the decision. The select
+   decode and the SR latch moved it by 0.012 mV at most. The model now follows the comparator's 16 devices
+   and the selector's 12 transmission gates, each gate on its own line only, and leaves the decode and the
+   latch out.
+
+Thresholds from single-device shifts
+   The first-order sum of the bisected 1 sigma shifts missed the bisected trip points of seed 1 on REFC by
+   6.2 mV rms and by 22.3 mV at worst (slice 5). The input and reference pairs work in moderate inversion at
+   ss (I_D/g_m of 56 mV), so their draws interact, and a pair whose two devices are both weak lets the other
+   pair's imbalance weigh more. The model now balances the currents of the two pairs through the pair
+   device's own I(V_GS) at the integration operating point, with each pair device's factors fitted so that
+   every single-device shift comes back exactly, and adds every other device as the current of its own
+   shift. The same check gives 1.09 mV rms and 3.3 mV at worst (slice 13), and seed 7's sigma_OS comes to
+   27.27 mV against 27.3 mV from the transistor trim in the sign-off run of commit 824a24c. Figures from ``signoff sim signoff/adc.toml model
+   --corner ss_1p08V_m40C`` (extracted slice).
+
+Reference tables for 50 seeds
+   The trim's levels run, 32 operating points of the ladder with six buffers, takes about 120 s at ss, so 50
+   seeds would cost 100 CPU minutes. The model steps the ladder's six muxes through their codes once at DC
+   (about 25 s at ss), which gives every code's tap as the muxes are wired, and sweeps the six buffers of 13
+   seeds at a time over the ladder's range in one DC sweep (about 15 s a run). Both are exact at DC because
+   a buffer input draws no current. For seed 1 at ss the tables agreed with the levels run within 0.001 mV
+   (``python3 -m window_adc.blocks --corner ss --levels-check 1``, run on the string taps before the muxes
+   were added to the deck). An earlier version read the string taps and mapped codes to taps in Python, so
+   a wiring slip in a mux would have escaped the model.
+
+Comparator noise at an operating point
+   With the clock high, the comparator's operating point is the end of a decision, with the integration
+   nodes at 6 mV and the pairs in triode at 0.15 uA, so .noise there describes no integration. The noise
+   deck holds the integration nodes at 3/4 VDD through zero-volt sources and takes the difference of their
+   currents as its output, which runs the pairs at their integrating current (4.2 uA a node). The
+   input-referred density, about 50 nV/rtHz white with flicker below a few MHz, is weighted by the sinc
+   response of an integration that ends when the integration nodes' common mode reaches VDD/2 (0.68 ns on
+   the extracted slice at ss). That gives 1.13 mV rms, an estimate that errs high because the gain keeps
+   building until the latch PMOS turn on.
+
+SNDR yield at ss
+   The model's 50 seeds at ss (``signoff sim signoff/adc.toml model --corner ss_1p08V_m40C``, blocks from
+   the extracted slice and the schematic bias, ladder and buffers, 1.13 mV of estimated noise) reach 19 dB
+   in 11 seeds with the plain fold (median 17.86 dB), 35 with the INL search (20.51 dB) and 37 with the SNDR
+   search (20.51 dB), against 45 for the specification's row. With every slice on REFC, 8 seeds pass
+   (17.11 dB), so the technique gains 3.40 dB in the median and meets the stretch row. The bench took 236 s
+   of wall time and 849 CPU seconds with four ngspice runs at once.
+
+   On ideal Gaussian thresholds (sigma 27 mV, ideal ladder, the same noise) the SNDR search passed in 45
+   and 43 seeds of two sets of 50. Two diagnostics on the bench's own thresholds, evaluated with ideal ladder tables
+   (where the searched trim passes 39 seeds), show where the rest goes. Without noise 40 seeds pass, and
+   with every gain ratio set to 1 41 pass. The gain ratios g_ref/g_in of the moved slices range from 0.6
+   to 1.8 within a seed, because the pairs of a slice with a large offset work far from balance in
+   moderate inversion, and the trip points' distribution is not Gaussian in its tails. Three attempts
+   were made, each evaluated on the same thresholds and gains with ideal ladder tables:
+
+   #. The searched trim also chose how many slices move each way (3 to 7, with the window still set by the
+      16% and 84% points). 38 seeds passed, median 21.09 dB. The extra freedom let more shift pairs reach
+      30 codes, which the span target then demanded. Not kept.
+   #. The searched trim aimed at 28 codes only, without the two codes of margin. 42 seeds passed, median
+      21.45 dB. Not kept, because the macro's flips lie up to 2.7 mV from the bisected trip points, so a
+      trim at exactly 28 codes can give 27 on the transistors' ramp and miss conversion_span.
+   #. A ladder step of 1 mV in place of 2 mV, for finer shifts over half the range. 38 seeds passed,
+      median 20.72 dB.
+
+   The row stays open at 37 seeds. Reaching 45 needs a comparator whose gain ratio holds near 1 for large
+   offsets (pairs further into strong inversion), which changes the slice and its layout.
+
+Reversed shift taps as a planted fault
+   A ladder whose UP and DN muxes list the taps from the top down leaves REFU and REFD near plus and minus
+   62 mV for every code. The model bench reads the tables through the muxes, and with that slip its median
+   SNDR at ss fell from 20.51 to 18.08 dB and its yield from 37 to 18 seeds (``signoff sim`` of the model
+   bench on a patched copy). The project row sndr_median, the median SNDR of the 50 seeds at ss with the
+   searched trim of at least 19 dB, catches it while the yield row is open.

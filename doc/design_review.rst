@@ -20,15 +20,19 @@ test is not built yet, and the item stands in signoff/pending.
      - The plain fold (shift V84 - V16, five lowest up and five highest down) leaves each seed's random INL,
        so ideal thresholds pass 19 dB in only a third of the seeds.
      - The trim keeps the selection and chooses the REFU and REFD shifts separately by a search over the
-       codes that minimises the INL of the ramp computed from the measured thresholds
-       (``window_adc.trim``, method ``searched``, the default).
-     - Built: searched trim, exercised by ``tests/test_trim.py`` and used by every ramp run. Open: the
-       model bench ``sndr_yield`` at ss and the model test of both trims' pass rates come with the model.
+       codes. The search first minimised the INL of a uniform ramp. It now maximises the row's own figure,
+       the SNDR of a sine of amplitude sigma_OS computed from the measured thresholds, whose samples crowd
+       at the window's ends (``window_adc.trim``, method ``searched``, the default, with ``inl`` and
+       ``plain`` kept for comparison).
+     - Run: the model bench at ss gives the three trims side by side, 11, 35 and 37 seeds of 50 for the
+       plain fold, the INL search and the SNDR search, against 45 for ``sndr_yield``, which stays open
+       with three further attempts in the design notes. ``tests/test_model.py`` reproduces the pass rates
+       of the three trims on ideal Gaussian thresholds, five sets of 50.
    * - R2
      - medium (stretch)
      - The plain fold gains only 0.25 to 0.5 dB over one reference.
      - The search of R1.
-     - Open: ``osdm_gain`` comes with the model.
+     - Run: ``osdm_gain`` from the model bench at ss, 3.40 dB, met.
    * - R3
      - high
      - V16 = t(5) but V84 = t(26) moves four up and five down, leaving the window off the median.
@@ -43,13 +47,16 @@ test is not built yet, and the item stands in signoff/pending.
      - Every moved slice is bisected again on its own line through its own selector at the chosen codes,
        the gain ratios are measured, and the codes are chosen once more. The selector's gates are sized for
        0.54 V at ss.
-     - Run: the ramp bench prints ``gain_ratio_sliceN`` for each moved slice at each corner. Open:
-       ``model_agreement`` at ss comes with the model.
+     - Run: the ramp bench prints ``gain_ratio_sliceN`` for each moved slice at each corner, and
+       ``model_agreement`` compares the model with the transistors at each corner. The model bench takes
+       each seed's gain ratios from its thresholds on the three lines.
    * - R5
      - medium
      - The transient is noiseless, so a model with noise disagrees with it by 0.5 to 0.7 code rms.
      - ``model_agreement`` runs the model with its noise set to zero.
-     - Open: comes with the model.
+     - Run: ``model_agreement`` at every corner in the ramp bench, with noise zero, and a test in
+       ``tests/test_model.py`` that the noiseless model is deterministic. The noise, an estimate from .noise
+       of 1.13 mV at ss, enters the SNDR only.
    * - R6
      - high
      - Wake-up came to about 260 ns: slow recharge of the mirror gates, merged and drifting ladder taps,

@@ -18,3 +18,25 @@ $(RTL_SETTING): rtl-setting
 $(RTL_IMAGE): $(RTL_SOURCES) $(RTL_SETTING) mk/logic.mk
 	@echo "rtl: compiling $(RTL_SOURCES) with VALID_CYCLES=$(VALID_CYCLES)"
 	iverilog -g2012 -Wall -s adc_logic -P adc_logic.VALID_CYCLES=$(VALID_CYCLES) -o $@ $(RTL_SOURCES)
+
+LOGIC_BUILD := build/logic
+LOGIC_MODEL := benches/logic/adc_logic_model.sv
+
+.PHONY: logic-bench logic-reset flow
+
+# Compile the testbenches afresh on every run, so that a patched copy is never judged on an old image.
+logic-bench:
+	@mkdir -p $(LOGIC_BUILD)
+	iverilog -g2012 -Wall -s adc_logic_tb -P adc_logic_tb.VALID_CYCLES=$(VALID_CYCLES) \
+		-o $(LOGIC_BUILD)/bench.vvp $(RTL_SOURCES) $(LOGIC_MODEL) benches/logic/adc_logic_tb.sv
+	vvp -n $(LOGIC_BUILD)/bench.vvp
+
+logic-reset:
+	@mkdir -p $(LOGIC_BUILD)
+	iverilog -g2012 -Wall -s adc_logic_reset_tb -P adc_logic_reset_tb.VALID_CYCLES=$(VALID_CYCLES) \
+		-o $(LOGIC_BUILD)/reset.vvp $(RTL_SOURCES) benches/logic/adc_logic_reset_tb.sv
+	vvp -n $(LOGIC_BUILD)/reset.vvp
+
+# route the logic in the kit's stock flow
+flow:
+	$(PYTHON) -m window_adc.logic_flow

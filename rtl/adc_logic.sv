@@ -38,12 +38,15 @@ module adc_logic #(
 
     // PD clears every register at once. Until the synchronised release the registers are held clear on
     // each edge as well, so a register that never saw PD rise (as at the start of a simulation) is
-    // cleared before it is used.
+    // cleared before it is used. The asynchronous clear must test PD alone, because synthesis infers
+    // it only from an if on the signal of the event list.
     assign running = release_sync[1];
 
     // capture the latched decisions
     always_ff @(negedge clk or posedge pd) begin
-        if (pd || !running)
+        if (pd)
+            captured <= '0;
+        else if (!running)
             captured <= '0;
         else
             captured <= dout;
@@ -95,7 +98,12 @@ module adc_logic #(
     logic [2:0] stage_weight4;
     logic stage_weight8;
     always_ff @(posedge clk or posedge pd) begin
-        if (pd || !running) begin
+        if (pd) begin
+            stage_weight1 <= '0;
+            stage_weight2 <= '0;
+            stage_weight4 <= '0;
+            stage_weight8 <= 1'b0;
+        end else if (!running) begin
             stage_weight1 <= '0;
             stage_weight2 <= '0;
             stage_weight4 <= '0;
@@ -135,7 +143,9 @@ module adc_logic #(
 
     // register the count
     always_ff @(posedge clk or posedge pd) begin
-        if (pd || !running)
+        if (pd)
+            nh <= '0;
+        else if (!running)
             nh <= '0;
         else
             nh <= {total_weight16, total_weight8, total_weight4, total_weight2, level4_sum_weight1};
@@ -144,7 +154,10 @@ module adc_logic #(
     // flag settled codes
     logic [COUNT_BITS-1:0] settle_count;
     always_ff @(posedge clk or posedge pd) begin
-        if (pd || !running) begin
+        if (pd) begin
+            settle_count <= '0;
+            valid <= 1'b0;
+        end else if (!running) begin
             settle_count <= '0;
             valid <= 1'b0;
         end else if (settle_count != COUNT_BITS'(VALID_CYCLES)) begin

@@ -111,20 +111,45 @@ def test_order_does_not_matter(method):
     assert results["descending"][0].selects[:5] == ("D",) * 5
 
 
-def test_searched_beats_or_equals_plain():
+@pytest.mark.parametrize("method", ["inl", "searched"])
+def test_search_beats_or_equals_plain(method):
     rng = np.random.default_rng(21)
     better = 0
     for seed in range(12):
         values = rng.normal(rng.uniform(-8, 8), rng.uniform(22, 38), 31)
         plain = trim.trim(values, method="plain")
-        searched = trim.trim(values)
-        print(f"set {seed}: plain INL {plain.inl_lsb:.3f} span {plain.span_codes}, "
-              f"searched INL {searched.inl_lsb:.3f} span {searched.span_codes}")
-        if plain.span_codes >= trim.MIN_SPAN:
-            assert searched.inl_lsb <= plain.inl_lsb + 1e-9
-        assert searched.span_codes >= min(trim.MIN_SPAN, plain.span_codes)
-        better += searched.inl_lsb < plain.inl_lsb - 1e-6
+        found = trim.trim(values, method=method)
+        print(f"set {seed}: plain INL {plain.inl_lsb:.3f} SNDR {plain.sndr_db:.2f} span {plain.span_codes}, "
+              f"{method} INL {found.inl_lsb:.3f} SNDR {found.sndr_db:.2f} span {found.span_codes}")
+        if method == "inl":
+            if plain.span_codes >= trim.MIN_SPAN:
+                assert found.inl_lsb <= plain.inl_lsb + 1e-9
+            better += found.inl_lsb < plain.inl_lsb - 1e-6
+        else:
+            if plain.span_codes >= trim.MIN_SPAN + trim.SPAN_MARGIN:
+                assert found.sndr_db >= plain.sndr_db - 1e-9
+            better += found.sndr_db > plain.sndr_db + 1e-6
+        assert found.span_codes >= min(trim.MIN_SPAN, plain.span_codes)
     assert better >= 6
+
+
+def test_searched_is_the_default():
+    values = np.random.default_rng(8).normal(0.0, 30.0, 31)
+    assert trim.trim(values).as_dict() == trim.trim(values, method="searched").as_dict()
+    assert trim.trim(values).method == "searched"
+
+
+def test_sine_sndr_of_ideal_quantiser():
+    amplitude = 30.0
+    step = 2 * amplitude / 32
+    ideal = np.array([-amplitude + step * (index + 1) for index in range(31)])
+    found = trim.sine_sndr(ideal, 0.0, amplitude)[0]
+    print(f"ideal 32-level quantiser: SNDR {found:.2f} dB")
+    assert found == pytest.approx(6.02 * 5 + 1.76, abs=0.6)
+
+    # a sine twice as large clips, one half as large uses half the codes
+    assert trim.sine_sndr(ideal, 0.0, 2 * amplitude)[0] < found - 3
+    assert trim.sine_sndr(ideal, 0.0, amplitude / 2)[0] == pytest.approx(found - 6.02, abs=1.0)
 
 
 def test_span_kept_when_possible():
@@ -210,3 +235,27 @@ def test_centre_codes_keep_the_common_mode():
     assert trim.centre_codes(tables, 4.0)[:2] == (17, 15)
     assert trim.centre_codes(tables, -4.0)[:2] == (15, 17)
     assert trim.centre_codes(tables, 4.0)[2] == pytest.approx(4.0)
+
+
+def test_shift_grid_matches_the_direct_figures():
+    rng = np.random.default_rng(13)
+    centred = rng.normal(0.0, 28.0, 31)
+    order = np.argsort(centred)
+    lowest, highest = order[:4], order[-6:]
+    gains = rng.uniform(0.6, 1.6, 31)
+    up_shifts, down_shifts = np.array([0.0, 20.0, 47.0]), np.array([-55.0, -12.0])
+    centre, sigma = float(np.median(centred)), 27.0
+    sndr, span = trim.shift_grid(centred, lowest, highest, gains, up_shifts, down_shifts, centre, sigma)
+    assert sndr.shape == span.shape == (3, 2)
+    for up_index, up_shift in enumerate(up_shifts):
+        for down_index, down_shift in enumerate(down_shifts):
+            thresholds = centred.copy()
+            thresholds[lowest] += gains[lowest] * up_shift
+            thresholds[highest] += gains[highest] * down_shift
+            direct = trim.sine_sndr(thresholds, centre, sigma)[0]
+            _, direct_span = trim.ramp_figures(thresholds, centre - sigma, centre + sigma)
+            print(f"shifts {up_shift:+.0f} {down_shift:+.0f}: grid {sndr[up_index, down_index]:.4f} dB, "
+                  f"direct {direct:.4f} dB, span {span[up_index, down_index]} and {direct_span[0]}")
+            assert sndr[up_index, down_index] == pytest.approx(direct, abs=1e-6)
+            assert span[up_index, down_index] == direct_span[0]
+

@@ -11,7 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import measure, mismatch, spice
+from . import measure, mismatch, model, spice
 from .trim_flow import trim_flow
 
 SLICES = 31
@@ -184,6 +184,35 @@ def valid_from(valid):
     return first
 
 
+def line_references(result):
+    """Each slice's line differential at the trimmed codes less the centre reference of its trip point, in mV."""
+    tables, codes = result["tables_v"], result["final"]["codes"]
+    pairs = {"C": ("CP", "CN"), "U": ("UP", "UN"), "D": ("DP", "DN")}
+    centre = 1000 * (tables["CP"][16] - tables["CN"][16])
+    line = {select: 1000 * (tables[p][codes[p]] - tables[n][codes[n]]) - centre for select, (p, n) in pairs.items()}
+    return np.array([line[select] for select in result["final"]["selects"]])
+
+
+def model_codes(result, inputs_mv):
+    """The noiseless model's n_H on the ramp, from the centre trip points, the levels and the measured gains.
+
+    A slice left on REFC takes a gain ratio of 1, as the trim does, because the centring moves REFC by a few
+    millivolts only.
+    """
+    gains = np.ones(SLICES)
+    for index, gain in result["gains"].items():
+        gains[int(index)] = gain
+    return model.n_h(np.asarray(inputs_mv, dtype=float), np.asarray(result["centre_mv"], dtype=float), gains,
+                     line_references(result), noise_mv=0.0)
+
+
+def rms_codes(first, second):
+    first, second = np.asarray(first, dtype=float), np.asarray(second, dtype=float)
+    if first.shape != second.shape or first.size == 0:
+        raise measure.MeasureError(f"can't compare {first.size} codes with {second.size}")
+    return float(np.sqrt(np.mean((first - second) ** 2)))
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Trim the macro and run it on a 40-cycle ramp")
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
@@ -228,11 +257,18 @@ def main(argv=None):
     print(f"span_codes = {measure.span_codes(ramp['n_h'])}")
     print(f"code_drops = {measure.code_drops(ramp['n_h'])}")
     print(f"iavdd_ma = {ramp['iavdd_a'] * 1000:.4f}")
+
+    # compare the noiseless model with the transistors
+    predicted = model_codes(result, ramp["inputs_mv"])
+    agreement = rms_codes(predicted, ramp["n_h"])
+    print(f"model n_h: {' '.join(str(code) for code in predicted)}")
+    print(f"model_rms_codes = {agreement:.4f}")
     (folder / "ramp.json").write_text(json.dumps({"trim": result, "n_h": ramp["n_h"].tolist(),
                                                   "flip_distance_max_mv": worst, "flip_distance_worst_slice": worst_index,
                                                   "span_codes": measure.span_codes(ramp["n_h"]),
                                                   "code_drops": measure.code_drops(ramp["n_h"]),
                                                   "inputs_mv": ramp["inputs_mv"].tolist(),
+                                                  "model_n_h": predicted.tolist(), "model_rms_codes": agreement,
                                                   "iavdd_ma": ramp["iavdd_a"] * 1000, "cpu_s": ramp["cpu_s"]}, indent=1) + "\n")
 
 

@@ -1,6 +1,7 @@
 """Slice trip points by bisection."""
 
 import argparse
+import dataclasses
 import json
 import os
 import re
@@ -41,6 +42,24 @@ SPLIT = {"C": 21, "U": 5, "D": 5}
 
 class NetlistError(ValueError):
     pass
+
+
+@dataclasses.dataclass(frozen=True)
+class Search:
+    """One bisection of a batch in a trip deck.
+
+    alters are ngspice control lines applied before the bisection and restore the lines that undo them
+    after it, so that the searches of one deck see the same slice apart from their own alters.
+    """
+    label: str
+    alters: str = ""
+    restore: str = ""
+    low_mv: float = -SEARCH_MV
+    high_mv: float = SEARCH_MV
+    steps: int = STEPS
+
+    def resolution_mv(self):
+        return (self.high_mv - self.low_mv) / 2 ** self.steps
 
 
 def nominal_references(corner):
@@ -182,8 +201,26 @@ def network_lines(corner, index, references, text):
     return lines, taps
 
 
-def trip_deck(corner, index, seed, references, line="C", core=CORE):
-    """One slice on the macro's own lines and decoupling, bisected inside one ngspice run."""
+def bisection_lines(vcm, vdd, low_mv, high_mv, steps):
+    """Control lines that bisect the differential input over two clock cycles, judging the second decision."""
+    return [f"let lo = {low_mv / 1000:g}", f"let hi = {high_mv / 1000:g}", "let step = 0",
+            f"while step < {steps}",
+            "  let mid = (lo + hi) / 2",
+            f"  let vp = {vcm:g} + mid / 2", f"  let vn = {vcm:g} - mid / 2",
+            "  alter vinp dc = vp", "  alter vinn dc = vn",
+            "  tran 0.1n 34n",
+            "  meas tran decided find v(dout) at=33.5n",
+            f"  if decided > {vdd / 2:g}", "    let hi = mid", "  else", "    let lo = mid", "  end",
+            "  let step = step + 1", "end",
+            "let trip = (lo + hi) / 2 * 1000"]
+
+
+def trip_deck(corner, index, seed, references, line="C", core=CORE, searches=None):
+    """One slice on the macro's own lines and decoupling, bisected inside one ngspice run.
+
+    By default the slice takes the seed's draw and one bisection prints trip_mv. With searches, the seed may
+    be None for a slice without mismatch, and each search prints trip_mv_LABEL from its own window.
+    """
     vdd, vcm = corner.vdd, corner.param("vcm")
     sel1, sel0 = SELECTS[line]
     text = Path(core).read_text()
@@ -211,20 +248,21 @@ def trip_deck(corner, index, seed, references, line="C", core=CORE):
     lines += [".option trtol=1 noopiter"]
 
     # mismatch of this slice
-    lines += [".control", mismatch.alter_lines(seed, {"xslice": f"slice{index}"}).rstrip()]
+    lines.append(".control")
+    if seed is not None:
+        lines.append(mismatch.alter_lines(seed, {"xslice": f"slice{index}"}).rstrip())
 
     # bisect over two clock cycles, judging the second decision
-    lines += [f"let lo = {-SEARCH_MV / 1000:g}", f"let hi = {SEARCH_MV / 1000:g}", "let step = 0",
-              f"while step < {STEPS}",
-              "  let mid = (lo + hi) / 2",
-              f"  let vp = {vcm:g} + mid / 2", f"  let vn = {vcm:g} - mid / 2",
-              "  alter vinp dc = vp", "  alter vinn dc = vn",
-              "  tran 0.1n 34n",
-              "  meas tran decided find v(dout) at=33.5n",
-              f"  if decided > {vdd / 2:g}", "    let hi = mid", "  else", "    let lo = mid", "  end",
-              "  let step = step + 1", "end",
-              "let trip = (lo + hi) / 2 * 1000",
-              "echo trip_mv = $&trip", ".endc", ".end"]
+    if searches is None:
+        lines += bisection_lines(vcm, vdd, -SEARCH_MV, SEARCH_MV, STEPS)
+        lines += ["echo trip_mv = $&trip", ".endc", ".end"]
+        return "\n".join(lines) + "\n"
+    for search in searches:
+        lines += [entry for entry in search.alters.splitlines() if entry.strip()]
+        lines += bisection_lines(vcm, vdd, search.low_mv, search.high_mv, search.steps)
+        lines.append(f"echo trip_mv_{search.label} = $&trip")
+        lines += [entry for entry in search.restore.splitlines() if entry.strip()]
+    lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 

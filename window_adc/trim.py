@@ -5,6 +5,8 @@ import math
 
 import numpy as np
 
+from . import sine
+
 SLICES = 31
 CODES = 32
 LINES = ("CP", "CN", "UP", "UN", "DP", "DN")
@@ -18,6 +20,7 @@ SPAN_MARGIN = 2
 RAMP_POINTS = 1001
 MAX_STEPS = 2 * (CODES - 1)
 SELECT_VALUES = {"C": 0, "U": 1, "D": 2}
+METHODS = ("plain", "inl", "searched")
 
 
 class TrimError(ValueError):
@@ -38,6 +41,7 @@ class TrimResult:
     steps: dict
     inl_lsb: float
     span_codes: int
+    sndr_db: float
 
     def sel_bits(self):
         """SEL61 down to SEL0, as 0 or 1."""
@@ -144,13 +148,58 @@ def ramp_figures(thresholds, low, high):
     return inl, span.astype(int)
 
 
+def shift_grid(centred, lowest, highest, gains, up_shifts, down_shifts, centre, sigma):
+    """Noiseless sine SNDR and ramp span for every pair of shifts, as (up, down) arrays.
+
+    n_H splits into the unmoved slices' count and the two moved groups' counts, so the sums that the SNDR
+    needs (mean, mean square and the signal bin) follow for every pair from one pass over each group.
+    """
+    inputs = sine.inputs(sigma, centre)
+    count = inputs.size
+    bin_phase = np.exp(-2j * np.pi * sine.PERIODS * np.arange(count) / count)
+    ends = np.array([centre - sigma, centre + sigma])
+    moved = np.zeros(SLICES, dtype=bool)
+    moved[lowest] = moved[highest] = True
+
+    def counts(thresholds, points):
+        return (thresholds[..., :, None] < points).sum(axis=-2).astype(float)
+
+    base = counts(centred[~moved], inputs)
+    up = counts(centred[lowest][None, :] + gains[lowest][None, :] * up_shifts[:, None], inputs)
+    down = counts(centred[highest][None, :] + gains[highest][None, :] * down_shifts[:, None], inputs)
+    first = base.sum() + up.sum(axis=1)[:, None] + down.sum(axis=1)[None, :]
+    second = ((base ** 2).sum() + (up ** 2).sum(axis=1)[:, None] + (down ** 2).sum(axis=1)[None, :]
+              + 2 * (up @ base)[:, None] + 2 * (down @ base)[None, :] + 2 * up @ down.T)
+    signal = np.abs(base @ bin_phase + (up @ bin_phase)[:, None] + (down @ bin_phase)[None, :]) ** 2
+    rest = count * second - first ** 2 - 2 * signal
+    with np.errstate(divide="ignore"):
+        sndr = 10 * np.log10(2 * signal / rest)
+
+    reached = (counts(centred[~moved], ends)[None, None, :]
+               + counts(centred[lowest][None, :] + gains[lowest][None, :] * up_shifts[:, None], ends)[:, None, :]
+               + counts(centred[highest][None, :] + gains[highest][None, :] * down_shifts[:, None], ends)[None, :, :])
+    return sndr, (reached[:, :, 1] - reached[:, :, 0]).astype(int)
+
+
+def sine_sndr(thresholds, centre, amplitude):
+    """Noiseless SNDR in dB of n_H for the row's sine, for each row of a threshold matrix."""
+    thresholds = np.atleast_2d(thresholds)
+    inputs = sine.inputs(amplitude, centre)
+    codes = (thresholds[:, :, None] < inputs[None, None, :]).sum(axis=1)
+    return sine.sndr_db(codes)
+
+
 def trim(thresholds_mv, tables=None, gains=None, method="searched", vcm=VCM, measured_codes=MEASURED_CODES):
     """Choose the codes and selects from the 31 thresholds in mV measured at the centre reference.
 
-    INL is the rms deviation of n_H from its least-squares straight line over a uniform ramp across
-    median +/- sigma_OS, referred to the input through that line's slope and given in LSB of 2 sigma_OS / 31.
+    The plain trim shifts REFU and REFD by 2 sigma_OS. The searched trim tries every pair of shifts and keeps
+    the one with the highest SNDR of the specification's sine (amplitude sigma_OS about the median, see
+    sine.py), computed from the thresholds without noise, among the pairs that keep the ramp's span. The
+    inl method keeps the pair with the lowest INL instead. INL is the rms deviation of n_H from its
+    least-squares straight line over a uniform ramp across median +/- sigma_OS, referred to the input
+    through that line's slope and given in LSB of 2 sigma_OS / 31.
     """
-    if method not in ("searched", "plain"):
+    if method not in METHODS:
         raise TrimError(f"no trim method {method!r}")
     measured = checked_thresholds(thresholds_mv)
     tables = checked_tables(tables if tables is not None else nominal_tables(vcm))
@@ -162,10 +211,9 @@ def trim(thresholds_mv, tables=None, gains=None, method="searched", vcm=VCM, mea
     cp, cn, centre_reference = centre_codes(tables, measured_reference - median, vcm)
     centred = measured + centre_reference - measured_reference
 
-    # fold the five lowest up and the five highest down
+    # window from the 16% and 84% points
     order = np.argsort(centred, kind="stable")
     ranked = centred[order]
-    lowest, highest = order[:FOLD], order[-FOLD:]
     v16 = (ranked[FOLD - 1] + ranked[FOLD]) / 2
     v84 = (ranked[SLICES - FOLD - 1] + ranked[SLICES - FOLD]) / 2
     sigma = (v84 - v16) / 2
@@ -184,17 +232,25 @@ def trim(thresholds_mv, tables=None, gains=None, method="searched", vcm=VCM, mea
     plain_up = int(np.argmin(np.abs(up_shifts - 2 * sigma)))
     plain_down = int(np.argmin(np.abs(down_shifts + 2 * sigma)))
 
-    # search both shifts for the lowest INL
+    # fold the five lowest up and the five highest down
+    lowest, highest = order[:FOLD], order[-FOLD:]
+
+    # search both shifts for the best figure
     if method == "plain":
         up_steps, down_steps = plain_up, plain_down
     else:
-        inl = np.empty((len(up_shifts), len(down_shifts)))
-        span = np.empty_like(inl, dtype=int)
-        for up_index, up_shift in enumerate(up_shifts):
-            candidates = np.repeat(centred[None, :], len(down_shifts), axis=0)
-            candidates[:, lowest] += gains[lowest] * up_shift
-            candidates[:, highest] += gains[highest][None, :] * down_shifts[:, None]
-            inl[up_index], span[up_index] = ramp_figures(candidates, low, high)
+        if method == "searched":
+            sndr, span = shift_grid(centred, lowest, highest, gains, up_shifts, down_shifts, centre, sigma)
+            figure = -sndr
+        else:
+            figure = np.empty((len(up_shifts), len(down_shifts)))
+            span = np.empty_like(figure, dtype=int)
+            for up_index, up_shift in enumerate(up_shifts):
+                candidates = np.repeat(centred[None, :], len(down_shifts), axis=0)
+                candidates[:, lowest] += gains[lowest] * up_shift
+                candidates[:, highest] += gains[highest][None, :] * down_shifts[:, None]
+                figure[up_index], span[up_index] = ramp_figures(candidates, low, high)
+
         # Aim two codes above the least span where the thresholds allow, because the macro's own flips lie
         # a step or two from the bisected trip points.
         allowed = span == span.max()
@@ -204,7 +260,7 @@ def trim(thresholds_mv, tables=None, gains=None, method="searched", vcm=VCM, mea
                 break
         up_grid, down_grid = np.meshgrid(np.arange(len(up_shifts)), np.arange(len(down_shifts)), indexing="ij")
         distance = np.abs(up_grid - plain_up) + np.abs(down_grid - plain_down)
-        keys = (down_grid[allowed], up_grid[allowed], distance[allowed], np.round(inl[allowed], 9))
+        keys = (down_grid[allowed], up_grid[allowed], distance[allowed], np.round(figure[allowed], 9))
         best = np.lexsort(keys)[0]
         up_steps, down_steps = int(up_grid[allowed][best]), int(down_grid[allowed][best])
 
@@ -213,6 +269,7 @@ def trim(thresholds_mv, tables=None, gains=None, method="searched", vcm=VCM, mea
     effective[lowest] += gains[lowest] * up_shifts[up_steps]
     effective[highest] += gains[highest] * down_shifts[down_steps]
     inl_value, span_value = ramp_figures(effective, low, high)
+    sndr_value = sine_sndr(effective, centre, sigma)
 
     # encode the selects
     selects = ["C"] * SLICES
@@ -237,4 +294,5 @@ def trim(thresholds_mv, tables=None, gains=None, method="searched", vcm=VCM, mea
         steps={"U": up_steps, "D": down_steps},
         inl_lsb=float(inl_value[0]),
         span_codes=int(span_value[0]),
+        sndr_db=float(sndr_value[0]),
     )

@@ -67,7 +67,7 @@ def main(argv=None):
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--seed", type=int, default=7)
     parser.add_argument("--workers", type=int)
-    parser.add_argument("--method", default="searched", choices=("searched", "plain"))
+    parser.add_argument("--method", default="searched", choices=trim.METHODS)
     parser.add_argument("--out")
     args = parser.parse_args(argv)
     corner = spice.corner(args.corner)
