@@ -259,3 +259,24 @@ def test_shift_grid_matches_the_direct_figures():
             assert sndr[up_index, down_index] == pytest.approx(direct, abs=1e-6)
             assert span[up_index, down_index] == direct_span[0]
 
+
+
+def test_ramp_grid_matches_the_direct_figures():
+    rng = np.random.default_rng(17)
+    centred = rng.normal(2.0, 30.0, 31)
+    order = np.argsort(centred)
+    lowest, highest = order[:5], order[-5:]
+    gains = rng.uniform(0.6, 1.6, 31)
+    up_shifts, down_shifts = np.array([0.0, 31.0, 58.0]), np.array([-60.0, -24.0])
+    low, high = -28.0, 32.0
+    inl, span = trim.ramp_grid(centred, lowest, highest, gains, up_shifts, down_shifts, low, high)
+    for up_index, up_shift in enumerate(up_shifts):
+        for down_index, down_shift in enumerate(down_shifts):
+            thresholds = centred.copy()
+            thresholds[lowest] += gains[lowest] * up_shift
+            thresholds[highest] += gains[highest] * down_shift
+            direct_inl, direct_span = trim.ramp_figures(thresholds, low, high)
+            print(f"shifts {up_shift:+.0f} {down_shift:+.0f}: grid INL {inl[up_index, down_index]:.6f}, "
+                  f"direct {direct_inl[0]:.6f} LSB")
+            assert inl[up_index, down_index] == pytest.approx(direct_inl[0], rel=1e-9)
+            assert span[up_index, down_index] == direct_span[0]

@@ -181,6 +181,37 @@ def shift_grid(centred, lowest, highest, gains, up_shifts, down_shifts, centre, 
     return sndr, (reached[:, :, 1] - reached[:, :, 0]).astype(int)
 
 
+def ramp_grid(centred, lowest, highest, gains, up_shifts, down_shifts, low, high):
+    """INL in LSB and span in codes of the uniform ramp for every pair of shifts, as (up, down) arrays.
+
+    The same split as shift_grid: the least-squares line of n_H over the ramp needs only the sums of the
+    count, its square and its product with the input.
+    """
+    ramp = np.linspace(low, high, RAMP_POINTS)
+    centred_ramp = ramp - ramp.mean()
+    moved = np.zeros(SLICES, dtype=bool)
+    moved[lowest] = moved[highest] = True
+
+    def counts(thresholds):
+        return (thresholds[..., :, None] < ramp).sum(axis=-2).astype(float)
+
+    base = counts(centred[~moved])
+    up = counts(centred[lowest][None, :] + gains[lowest][None, :] * up_shifts[:, None])
+    down = counts(centred[highest][None, :] + gains[highest][None, :] * down_shifts[:, None])
+    first = base.sum() + up.sum(axis=1)[:, None] + down.sum(axis=1)[None, :]
+    second = ((base ** 2).sum() + (up ** 2).sum(axis=1)[:, None] + (down ** 2).sum(axis=1)[None, :]
+              + 2 * (up @ base)[:, None] + 2 * (down @ base)[None, :] + 2 * up @ down.T)
+    moment = base @ centred_ramp + (up @ centred_ramp)[:, None] + (down @ centred_ramp)[None, :]
+    spread = (centred_ramp ** 2).sum()
+    slope = moment / spread
+    residual = np.sqrt(np.maximum(second - first ** 2 / RAMP_POINTS - slope * moment, 0) / RAMP_POINTS)
+    lsb = (high - low) / SLICES
+    with np.errstate(divide="ignore", invalid="ignore"):
+        inl = np.where(slope > 0, residual / (slope * lsb), np.inf)
+    span = (base[-1] + up[:, -1][:, None] + down[:, -1][None, :]) - (base[0] + up[:, 0][:, None] + down[:, 0][None, :])
+    return inl, span.astype(int)
+
+
 def sine_sndr(thresholds, centre, amplitude):
     """Noiseless SNDR in dB of n_H for the row's sine, for each row of a threshold matrix."""
     thresholds = np.atleast_2d(thresholds)
@@ -243,13 +274,7 @@ def trim(thresholds_mv, tables=None, gains=None, method="searched", vcm=VCM, mea
             sndr, span = shift_grid(centred, lowest, highest, gains, up_shifts, down_shifts, centre, sigma)
             figure = -sndr
         else:
-            figure = np.empty((len(up_shifts), len(down_shifts)))
-            span = np.empty_like(figure, dtype=int)
-            for up_index, up_shift in enumerate(up_shifts):
-                candidates = np.repeat(centred[None, :], len(down_shifts), axis=0)
-                candidates[:, lowest] += gains[lowest] * up_shift
-                candidates[:, highest] += gains[highest][None, :] * down_shifts[:, None]
-                figure[up_index], span[up_index] = ramp_figures(candidates, low, high)
+            figure, span = ramp_grid(centred, lowest, highest, gains, up_shifts, down_shifts, low, high)
 
         # Aim two codes above the least span where the thresholds allow, because the macro's own flips lie
         # a step or two from the bisected trip points.
