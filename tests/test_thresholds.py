@@ -111,3 +111,31 @@ def test_corner_without_a_fit_fails():
     corner = dataclasses.replace(spice.corner("tt"), process="nokit")
     with pytest.raises(thresholds.NetlistError):
         thresholds.trip_deck(corner, 2, 7, thresholds.nominal_references(spice.corner("tt")), "C", core=CASE)
+
+
+def test_search_near_an_expected_trip_point(monkeypatch, tmp_path):
+    runs = []
+
+    def fake_run(deck, folder, name):
+        runs.append(name)
+        return {"near": f"trip_mv_near = {answers['near']}\n", "trip": f"trip_mv = {answers['trip']}\n"}[name]
+
+    monkeypatch.setattr(thresholds.spice, "run", fake_run)
+    job = ("tt_1p20V_27C", 3, 7, thresholds.nominal_references(thresholds.spice.corner("tt")), "U", str(tmp_path))
+
+    # inside the window the near search stands
+    answers = {"near": 12.34, "trip": -99.0}
+    assert thresholds.trip((*job, 10.0)) == pytest.approx(12.34)
+    assert runs == ["near"]
+
+    # at either edge the whole range is searched
+    for near in (10.0 + thresholds.NEAR_MV - 0.1, 10.0 - thresholds.NEAR_MV + 0.1):
+        runs.clear()
+        answers = {"near": near, "trip": 31.5}
+        assert thresholds.trip((*job, 10.0)) == pytest.approx(31.5)
+        assert runs == ["near", "trip"]
+
+    # without an expected value only the whole range is searched
+    runs.clear()
+    assert thresholds.trip((*job, None)) == pytest.approx(31.5)
+    assert runs == ["trip"]

@@ -17,6 +17,10 @@ INPUTS = ("INP", "INN")
 SELECTS = {"C": (0, 0), "U": (0, 1), "D": (1, 0)}
 SEARCH_MV = 150.0
 STEPS = 12
+# A search near a known trip point: 9 steps over +/-16 mV resolve 0.0625 mV, finer than the whole search.
+NEAR_MV = 16.0
+NEAR_STEPS = 9
+EDGE_MV = 0.5
 CORE = spice.ROOT / "spice" / "adc_core.spice"
 SLICE_PORTS = ("CLK", "INP", "INN", "REFCP", "REFCN", "REFUP", "REFUN", "REFDP", "REFDN", "SEL1", "SEL0", "DOUT",
                "VDD", "VSS")
@@ -267,21 +271,38 @@ def trip_deck(corner, index, seed, references, line="C", core=CORE, searches=Non
 
 
 def trip(job):
-    corner_name, index, seed, references, line, folder = job
+    """One slice's trip point, near an expected value where one is given, else over the whole search."""
+    corner_name, index, seed, references, line, folder, expected = job
     corner = spice.corner(corner_name)
-    text = spice.run(trip_deck(corner, index, seed, references, line), Path(folder) / f"slice{index}_{line}", "trip")
+    folder = Path(folder) / f"slice{index}_{line}"
+
+    # search near the expected trip point first
+    if expected is not None:
+        near = Search("near", low_mv=expected - NEAR_MV, high_mv=expected + NEAR_MV, steps=NEAR_STEPS)
+        text = spice.run(trip_deck(corner, index, seed, references, line, searches=[near]), folder, "near")
+        value = spice.values(text, "trip_mv_near")["trip_mv_near"]
+        if near.low_mv + EDGE_MV < value < near.high_mv - EDGE_MV:
+            return value
+        print(f"  slice {index:2d} on REF{line}: {value:+.2f} mV is at the edge of the search near "
+              f"{expected:+.2f} mV, so the whole range is searched", flush=True)
+
+    text = spice.run(trip_deck(corner, index, seed, references, line), folder, "trip")
     value = spice.values(text, "trip_mv")["trip_mv"]
     if abs(value) > SEARCH_MV - 1:
         raise spice.SpiceError(f"slice {index} trips at the edge of the search ({value:.1f} mV)")
     return value
 
 
-def search(corner, seed, folder, references=None, lines=None, workers=None):
-    """Trip points in mV of the slices that lines names (all 31 at REFC by default), in parallel."""
+def search(corner, seed, folder, references=None, lines=None, workers=None, expected=None):
+    """Trip points in mV of the slices that lines names (all 31 at REFC by default), in parallel.
+
+    expected may give a slice's likely trip point in mV, which is then bisected within NEAR_MV of it.
+    """
     references = references or nominal_references(corner)
     lines = lines or {index: "C" for index in range(SLICES)}
+    expected = expected or {}
     workers = workers or int(os.environ.get("WORKERS", os.cpu_count() or 1))
-    jobs = [(corner.name, index, seed, references, line, str(folder)) for index, line in lines.items()]
+    jobs = [(corner.name, index, seed, references, line, str(folder), expected.get(index)) for index, line in lines.items()]
     found = {}
     with ProcessPoolExecutor(max_workers=workers) as pool:
         for (_, index, *_), value in zip(jobs, pool.map(trip, jobs)):

@@ -52,8 +52,10 @@ def trim_flow(corner, seed, folder, workers=None, method="searched"):
 
     # bisect every slice as trimmed
     print("trim: trip points of every slice as trimmed", flush=True)
+    # The trim's own thresholds at the final codes lie within a few millivolts of the bisected ones.
     trimmed = thresholds.search(corner, seed, folder / "trimmed", references(tables, final.codes),
-                                lines=dict(enumerate(final.selects)), workers=workers)
+                                lines=dict(enumerate(final.selects)), workers=workers,
+                                expected=dict(enumerate(final.thresholds_mv)))
     result = {"corner": corner.name, "seed": seed, "source": "schematic", "method": method,
               "tables_v": {line: list(map(float, values)) for line, values in tables.items()},
               "centre_mv": centre_list, "first": first.as_dict(), "gains": {str(k): v for k, v in gains.items()},

@@ -25,12 +25,14 @@ return valid codes within 200 ns of waking.
 
 ## Results
 
-The figures below come from one `.ci/run` of commit 824a24c in a fresh clone with an empty HOME, on 8
+The figures below come from one `.ci/run` of commit CICOMMIT in a fresh clone with an empty HOME, on 8
 cores: `signoff run signoff/slice.toml` ended SIGNOFF PASS and `signoff run signoff/adc.toml` ended SIGNOFF
-OPEN with only the model's and the logic's rows open. Every macro row simulates the 31 slices as drawn and
-extracted (capacitance only) with the other blocks as schematics, and uses mismatch seed 7 where the seed's
-draw is used. The limits are the specification's, except the rows marked "project". The margin is the
-figure's distance to its limit at the worst corner.
+OPEN, with sndr_yield the only row open. Every macro row simulates the 31 slices as drawn and extracted
+(capacitance only) with the other blocks as schematics, and uses mismatch seed 7 where the seed's draw is
+used. The model's rows come from the model bench at ss, whose block runs use the same extracted slice, and
+the logic's rows from the RTL in Icarus and the routed logic in the kit's stock OpenROAD flow. The limits
+are the specification's, except the rows marked "project". The margin is the figure's distance to its
+limit at the worst corner. doc/datasheet.rst gives every row of the same run in one table.
 
 | row | limit | tt, 1.2 V, 27 C | ss, 1.08 V, -40 C | ff, 1.32 V, 105 C | margin |
 |---|---|---|---|---|---|
@@ -51,15 +53,29 @@ figure's distance to its limit at the worst corner.
 | buffer_offset (project), worst offset over the ladder range, 10 samples | 5 mV or less | | 3.78 mV | | 1.22 mV |
 | buffer_tail_headroom (project), tail V_DS less V_DS,sat at 0.536 V | 100 mV or more | | 139.8 mV | | 39.8 mV |
 | buffer_zout_fit (project), threshold bench's buffer network against the buffer, 1 to 300 MHz | 10% or less | 3.9% | 4.6% | 3.5% | 5.4% (ss) |
-| model_agreement, sndr_yield, osdm_gain | | not built | not built | not built | |
+| model_agreement, rms difference of n_H between the noiseless model and the transistors on the ramp | 1 code or less | 0.45 | 0.67 | 0.69 | 0.31 code (ff) |
+| sndr_yield (model), seeds of 50 with an SNDR of 19 dB or more at 1 MHz, amplitude sigma_OS | 45 or more | | 37, open | | missed by 8 seeds |
+| osdm_gain (stretch, model), median SNDR gain over one reference | 3 dB or more | | 3.40 dB | | 0.40 dB |
+| sndr_median (project, model), median SNDR of the 50 seeds | 19 dB or more | | 20.51 dB | | 1.51 dB |
+| logic_bench, failed cycles of the logic's self-checking testbench (RTL) | 0 | 0 | | | 0 |
+| logic_reset, unknown outputs after reset and power-down (RTL in Icarus) | 0 | 0 | | | 0 |
+| flow_setup_slack, routed logic at the slow and fast corners, 5% derate | 0 ns or more | 5.88 ns | | | 5.88 ns |
+| flow_hold_slack, the same | 0 ns or more | 0.118 ns | | | 0.118 ns |
+| flow_route_violations, detailed-route DRC violations | 0 | 0 | | | 0 |
 
 The slice alone, as drawn (`signoff run signoff/slice.toml` in the same run), resolves 1 mV beyond its trip
 point in 1.10 ns at tt, 3.45 ns at ss and 0.62 ns at ff (slice_resolve_extracted, 4 ns or less), against
 0.72, 2.21 and 0.43 ns on the schematic. Without mismatch it trips at -1.57 mV at tt, -1.72 mV at ss and -1.94 mV
 at ff. The drawn slice is 10.00 by 30.46 um, so 31 slices abut in a row 310 um long.
 
+The logic's rows sit in the tt column because they take no SPICE corner: the testbench and reset test run
+the RTL, and the flow times the routed logic with the kit's own slow and fast libraries (hold is tightest
+on the PD synchroniser at the fast corner).
+
 The ramp bench also prints the trim (sigma_OS of seed 7 is 30.9 mV at tt, 27.3 mV at ss and 33.0 mV at ff),
-the gain ratio of each moved slice (0.57 to 1.32), and each slice's flip distance. The ramp has no code
+the gain ratio of each moved slice (0.57 to 1.32), each slice's flip distance, and the noiseless model's
+n_H on the same ramp, taken from the bisected trip points on REFC, the simulated line levels and the
+measured gain ratios. The ramp has no code
 decrease at any corner and draws 0.63 mA at ss and 1.59 mA at ff. The wake benches start from the worst
 power-down state, with the input alternating between +0.7 and -0.7 sigma_OS (plus and minus 20.3 mV) from
 one conversion to the next, so that unsettled shifts on REFU and REFD show on both sides of the window.
@@ -69,7 +85,8 @@ VALID, five cycles after the synchronised release, sets both wake times.
 
 `make seeds` trims and ramps the macro at ss for seeds 1 to 3 side by side, with the extracted slice (run
 on the working tree of commit e1a4a07 with the line decoupling of b4c1353, before the line resistance was
-set from the drawn pitch). Every seed meets the ramp's rows.
+set from the drawn pitch, and with the trim that minimised the ramp's INL). Every seed meets the ramp's
+rows.
 
 | seed | sigma_OS | span | code drops | worst flip distance |
 |---|---|---|---|---|
@@ -85,6 +102,59 @@ corners leave out (ff at 1.08 V and 105 C, ss at 1.32 V and -40 C, ss transistor
 capacitors at 1.08 V and -40 C, ff transistors with wcs passives at 1.32 V and 105 C) and the wake bench at
 ff, 1.08 V and 105 C. doc/crossings.rst holds the table, which the run writes. Its run on commit 5724a9a
 (the only change in that tree was the table itself) met every row, with no failed run.
+
+### Model
+
+window_adc/model.py computes n_H from the comparators' own trip points: comparator k decides high when the
+input, less its line's reference differential times its gain ratio g_ref/g_in, exceeds its trip point
+plus noise. The model bench (`model`, at ss) simulates its parameters at the corner: each slice device's
+shift of the trip point on the three lines (the extracted slice), the pair device's current against its
+gate, the ladder's taps through its muxes and every seed's six buffers at DC, and the comparator's noise,
+1.13 mV rms at ss, an estimate from .noise, because ngspice has no periodic noise analysis. A seed's trip
+points then follow from its own draw through a balance of the two pairs' currents, which comes within
+1.09 mV rms of 31 bisected trip points of seed 1 (a first-order sum of the single-device shifts missed by
+6.2 mV). For each of the fixed seeds 1 to 50 the bench runs the same trim as the transistors and gives the
+SNDR of a 1.013 MHz sine of amplitude sigma_OS, coherently sampled at 50 MS/s, with noise:
+
+| trim at ss (model) | seeds of 50 at 19 dB or more | median SNDR |
+|---|---|---|
+| one reference, every slice on REFC | 8 | 17.11 dB |
+| plain fold, shifts of 2 sigma_OS | 11 | 17.86 dB |
+| search for the lowest INL of a uniform ramp | 35 | 20.51 dB |
+| search for the highest SNDR of the sine (the default) | 37 | 20.51 dB |
+
+The searched trim of the specification's sine gains 3.40 dB over one reference, which meets the stretch
+row, but 37 seeds fall short of the 45 that sndr_yield asks for. The moved slices' gain ratios spread
+from 0.6 to 1.8 within a seed, because a slice with a large offset works far from balance in moderate
+inversion, and three further attempts on the trim and the ladder step did not reach 45 ("Design notes",
+section Model). `make sndr SEEDS=50` runs the same bench outside sign-off with a line for each seed.
+
+### Logic
+
+The logic's testbench (benches/logic/) compares the RTL cycle by cycle with a reference model written
+apart from it, over every DOUT pattern class, random words from a fixed seed, the PD release swept over
+the clock period in 0.25 ns steps and PD asserted mid-stream. The reset test checks every output for an
+unknown or floating value after reset and after power-down. `python3 -m window_adc.logic_flow` runs the
+kit's stock ORFS flow on adc_logic at 50 MHz with the constraints in flow/, times the routed logic at the
+slow and fast corners in separate OpenROAD sessions and reads the detailed router's DRC report.
+
+### Planted faults
+
+Each fault is a patch under tests/faults/ that signoff applies to a copy of the project, and each must
+turn a met row into a failed one. In the run above all four were caught.
+
+| fault | caught by |
+|---|---|
+| the bias start-up device takes its gate from VBN | bias_startup |
+| two reference lines swapped in the slice layout script | lvs of the slice |
+| the UP and DN tap muxes list the string taps from the top down | sndr_median (model) |
+| a dropped carry in the adder tree | logic_bench |
+
+## Before a release
+
+signoff/pending holds what still stands: sndr_yield (37 of 50 seeds against 45, with its attempts), the
+ladder's tap settling after power-down against the plan's budget (83.3 ns against 30 ns, while the wake
+row is met), and the stretch row wake_100ns (144.8 ns). No release is cut while a row stands there.
 
 ## Pins
 
@@ -118,9 +188,10 @@ CP - CN = 2 (c_CP - c_CN) mV.
 ## Running it
 
 The project needs the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45 with the kit's OSDI models, Icarus
-Verilog 13 (for the logic co-simulated through ngspice's d_cosim), Python 3.11 with numpy, pytest and
-klayout, and `signoff`, the project's sign-off tool, which Magic, netgen and KLayout serve for the drawn
-slice. On a fresh machine with those tools, these two commands set up and run the main job (the trimmed
+Verilog 13 (for the logic co-simulated through ngspice's d_cosim and for its testbenches), Yosys and
+OpenROAD with ORFS under `$FLOW_HOME` (for the logic's flow), GNU patch, Python 3.11 with the packages of
+requirements.txt (numpy, scipy, matplotlib, pytest and klayout), and `signoff`, the project's sign-off
+tool, which Magic, netgen and KLayout serve for the drawn slice. On a fresh machine with those tools, these two commands set up and run the main job (the trimmed
 ramp of the whole macro at the typical corner) and then the tests:
 
 ```
@@ -142,6 +213,11 @@ the one list of figures not yet met and parts of the specification not yet built
 | `make slice` | draws the slice (layout/slice.py), its picture doc/slice_layout.png, and signs it off | build/slice/, build/signoff/slice/ |
 | `make seeds` | extracts the slice and ramps seeds 1 to 3 at ss on it, side by side | build/seeds/ |
 | `make crossings` | each block's shortest bench at the crossings of the ranges, written to doc/crossings.rst | build/crossings/ |
+| `make sndr SEEDS=50` | the model bench at ss (`CORNER` to change it): block runs, then every seed's trims and SNDR | build/model/ |
+| `make logic-bench` | the logic's self-checking testbench against its reference model, in Icarus | build/logic/ |
+| `make logic-reset` | the logic's reset test, in Icarus | build/logic/ |
+| `make flow` | the logic through the kit's stock OpenROAD flow, with its slacks and route violations | build/flow/ |
+| `make datasheet LABEL="..."` | doc/datasheet_rows.rst and the datasheet's plots from a sign-off run's outputs, named by LABEL | doc/ |
 | `make test` | pytest, then both sign-offs | build/signoff/ |
 
 `CORNER` is tt, ss or ff (default tt), `SEED` the mismatch seed (default 7) and `WORKERS` the number of
