@@ -369,3 +369,17 @@ Reversed shift taps as a planted fault
    SNDR at ss fell from 20.51 to 18.08 dB and its yield from 37 to 18 seeds (``signoff sim`` of the model
    bench on a patched copy). The project row sndr_median, the median SNDR of the 50 seeds at ss with the
    searched trim of at least 19 dB, catches it while the yield row is open.
+
+CI time
+-------
+
+CPU budget of the sign-off
+   With the model bench, its fault run and the logic's flow added, ``make test`` took 167.6, 175.8 and
+   177.6 CPU minutes in three ``.ci/run`` runs of nearly the same tree (commits beb33a2, 8840f56 and
+   2a00c47), against a budget of 170, and 26.1 to 27.8 minutes of wall time. The macro part of one ramp
+   took 917 to 1070 CPU seconds a corner there, against 684 to 813 when fewer benches ran beside it, so
+   the busy cores slow each other. The INL search on split counts took 2 CPU minutes off pytest, and
+   bisecting the trimmed slices near the trim's own trip points about 3 off the ramps. A wake run at tt
+   with a transient step of 0.5 or 1 ns in place of 0.2 ns took 11 and 14% less CPU with the same wake
+   time and codes (run by hand on the deck of the last sign-off), which is within the host's own spread,
+   so the decks keep 0.2 ns.

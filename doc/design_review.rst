@@ -87,7 +87,10 @@ test is not built yet, and the item stands in signoff/pending.
        before the first full run. The macro decks use KLU, without which the ss ramp and wake ran past
        their time-outs, and the ramp runs in two segments side by side. In the ``.ci/run`` of commit
        824a24c the macro part of the ramp took 684 to 813 CPU seconds a corner and the whole of
-       ``make test`` 17.5 minutes of wall time and 106 CPU minutes on 8 cores.
+       ``make test`` 17.5 minutes of wall time and 106 CPU minutes on 8 cores. With the model bench, its
+       fault run and the logic's flow beside it, the ``.ci/run`` of commit 2a00c47 took 27.8 minutes and
+       177.6 CPU minutes, and the macro part of the ramp 917 to 1070 CPU seconds a corner, so the CPU
+       budget of 170 minutes is open in signoff/pending.
 
 Second review
 -------------

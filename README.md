@@ -25,7 +25,7 @@ return valid codes within 200 ns of waking.
 
 ## Results
 
-The figures below come from one `.ci/run` of commit CICOMMIT in a fresh clone with an empty HOME, on 8
+The figures below come from one `.ci/run` of commit 2a00c47 in a fresh clone with an empty HOME, on 8
 cores: `signoff run signoff/slice.toml` ended SIGNOFF PASS and `signoff run signoff/adc.toml` ended SIGNOFF
 OPEN, with sndr_yield the only row open. Every macro row simulates the 31 slices as drawn and extracted
 (capacitance only) with the other blocks as schematics, and uses mismatch seed 7 where the seed's draw is
@@ -38,7 +38,7 @@ limit at the worst corner. doc/datasheet.rst gives every row of the same run in 
 |---|---|---|---|---|---|
 | conversion_span, trimmed macro on a 40-cycle ramp across plus and minus sigma_OS | 28 codes or more | 29 | 30 | 30 | 1 code (tt) |
 | conversion_monotonic, sum of code decreases on the ramp | 0 | 0 | | | 0 |
-| flip_distance (project), largest distance of a slice's flip on the ramp from its bisected trip point | 3 mV or less | 1.59 mV | 2.68 mV | 1.95 mV | 0.32 mV (ss) |
+| flip_distance (project), largest distance of a slice's flip on the ramp from its bisected trip point | 3 mV or less | 1.57 mV | 2.69 mV | 1.95 mV | 0.31 mV (ss) |
 | active_current, mean VDDA current at 50 MS/s, logic excluded | 5.5 mA or less | 1.03 mA | | | 4.47 mA |
 | wake, PD released just after a rising edge, to the first valid code that stays within 1 code | 200 ns or less | 144.8 ns | 144.8 ns | 144.8 ns | 55.2 ns |
 | wake_100ns (stretch) | 100 ns or less | 144.8 ns, missed | 144.8 ns, missed | 144.8 ns, missed | missed by 44.8 ns |
@@ -93,7 +93,7 @@ rows.
 | 1 | 28.4 mV | 28 codes | 0 | 2.77 mV (slice 5) |
 | 2 | 29.3 mV | 30 codes | 0 | 2.25 mV (slice 11) |
 | 3 | 26.1 mV | 30 codes | 0 | 2.62 mV (slice 10) |
-| 7 (sign-off) | 27.3 mV | 30 codes | 0 | 2.68 mV (slice 13) |
+| 7 (sign-off) | 27.3 mV | 30 codes | 0 | 2.69 mV (slice 13) |
 
 ### Crossings
 
@@ -263,10 +263,14 @@ kit's own mismatch (a row's samples) take no seeded draw.
 The whole macro holds about 2,700 PSP devices. Its decks use ngspice's KLU solver at a relative tolerance of
 1e-3; at tt the ramp at 1e-4 gave the same decision of every slice in every cycle (schematic, seed 7). The
 ramp runs in two segments side by side, each from its own operating point with three lead cycles that
-repeat the ramp's steps before it. In the `.ci/run` above, the macro part of the ramp bench took 747 CPU
-seconds at tt, 813 at ss and 684 at ff, and each ramp bench, trim included, 15 to 16 minutes of wall time.
-`make test` took 17.5 minutes of wall time on 8 cores and 106 CPU minutes (user and system, as `times`
-prints them at the end of `.ci/run`).
+repeat the ramp's steps before it. In the `.ci/run` above, the macro part of the ramp bench took 1012, 1070 and 917
+CPU seconds at tt, ss and ff, and each ramp bench, trim included, 19.5 to 22.0 minutes of wall time. The model
+bench took 476 s of wall time and 861 CPU seconds, and a wake run takes about 400 CPU seconds.
+`make test` took 27.8 minutes of wall time on 8 cores and 177.6 CPU minutes (user and system, as `times`
+prints them at the end of `.ci/run`), against budgets of 40 minutes and 170 CPU minutes, so the CPU budget was missed in this run and stands in
+signoff/pending. The CPU time
+follows the host's load, because the busy cores slow each other: the same benches took 167.6 and 175.8
+CPU minutes in the runs of commits beb33a2 and 8840f56 (26.1 and 26.7 minutes of wall time), where the
+trimmed slices were still bisected over the whole range.
 
-The package list is numpy, pytest and klayout. scipy, which the specification also names, comes with the
-model.
+The package list is numpy, scipy, matplotlib (for the datasheet's plots), pytest and klayout.
