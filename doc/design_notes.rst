@@ -374,9 +374,9 @@ CI time
 -------
 
 CPU budget of the sign-off
-   With the model bench, its fault run and the logic's flow added, ``make test`` took 167.6, 175.8 and
-   177.6 CPU minutes in three ``.ci/run`` runs of nearly the same tree (commits beb33a2, 8840f56 and
-   2a00c47), against a budget of 170, and 26.1 to 27.8 minutes of wall time. The macro part of one ramp
+   With the model bench, its fault run and the logic's flow added, ``make test`` took 167.6, 175.8, 177.6
+   and 163.2 CPU minutes in four ``.ci/run`` runs of nearly the same tree (commits beb33a2, 8840f56,
+   2a00c47 and c5d7cc1), against a budget of 170, and 25.1 to 27.8 minutes of wall time. The macro part of one ramp
    took 917 to 1070 CPU seconds a corner there, against 684 to 813 when fewer benches ran beside it, so
    the busy cores slow each other. The INL search on split counts took 2 CPU minutes off pytest, and
    bisecting the trimmed slices near the trim's own trip points about 3 off the ramps. A wake run at tt

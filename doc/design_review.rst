@@ -89,8 +89,9 @@ test is not built yet, and the item stands in signoff/pending.
        824a24c the macro part of the ramp took 684 to 813 CPU seconds a corner and the whole of
        ``make test`` 17.5 minutes of wall time and 106 CPU minutes on 8 cores. With the model bench, its
        fault run and the logic's flow beside it, the ``.ci/run`` of commit 2a00c47 took 27.8 minutes and
-       177.6 CPU minutes, and the macro part of the ramp 917 to 1070 CPU seconds a corner, so the CPU
-       budget of 170 minutes is open in signoff/pending.
+       177.6 CPU minutes and that of c5d7cc1 25.1 minutes and 163.2 CPU minutes, with the macro part of the
+       ramp at 917 to 1123 CPU seconds a corner, so the CPU budget of 170 minutes is open in
+       signoff/pending until it holds with room.
 
 Second review
 -------------

@@ -267,10 +267,11 @@ repeat the ramp's steps before it. In the `.ci/run` above, the macro part of the
 CPU seconds at tt, ss and ff, and each ramp bench, trim included, 19.5 to 22.0 minutes of wall time. The model
 bench took 476 s of wall time and 861 CPU seconds, and a wake run takes about 400 CPU seconds.
 `make test` took 27.8 minutes of wall time on 8 cores and 177.6 CPU minutes (user and system, as `times`
-prints them at the end of `.ci/run`), against budgets of 40 minutes and 170 CPU minutes, so the CPU budget was missed in this run and stands in
-signoff/pending. The CPU time
-follows the host's load, because the busy cores slow each other: the same benches took 167.6 and 175.8
-CPU minutes in the runs of commits beb33a2 and 8840f56 (26.1 and 26.7 minutes of wall time), where the
-trimmed slices were still bisected over the whole range.
+prints them at the end of `.ci/run`), against budgets of 40 minutes and 170 CPU minutes. The CPU time
+follows the host's load, because the busy cores slow each other. A `.ci/run` of commit c5d7cc1, which
+changes only the documents and signoff/pending after 2a00c47 and gave the same figures, took 25.1 minutes
+and 163.2 CPU minutes. The runs of commits beb33a2 and 8840f56 took 167.6 and 175.8 CPU minutes (26.1 and
+26.7 minutes), while the trimmed slices were still bisected over the whole range. The budget is met in two
+of those four runs and stands in signoff/pending until it holds with room.
 
 The package list is numpy, scipy, matplotlib (for the datasheet's plots), pytest and klayout.
