@@ -274,33 +274,6 @@ def check_job(corner, index, seed, predicted_mv, folder):
 
 # reference levels
 
-def mux_deck(corner):
-    """The ladder and bias at DC, every line's mux stepped through its codes, each mux output printed.
-
-    The buffer inputs draw no current, so a mux output at DC is the voltage of the tap that it selects,
-    and the tables follow the muxes as wired.
-    """
-    buses = " ".join(f"code_{line.lower()}{bit}" for line in BUFFER_LINES for bit in range(4, -1, -1))
-    lines = ["* ladder taps through the muxes", spice.header(corner), spice.cells(corner, extra=()),
-             f"vdd vdd 0 {corner.vdd:g}", f"vref vref 0 {corner.param('vref'):g}", "vpd pd 0 0",
-             "xbias pd vbn vdd 0 bias",
-             f"xladder vref pd {buses} tcp tcn tup tun tdp tdn vdd 0 ladder"]
-    lines += [f"v{node} {node} 0 dc 0" for node in buses.split()]
-
-    # step every mux through its codes together
-    lines += [".control"]
-    for code in range(trim.CODES):
-        for line in BUFFER_LINES:
-            for bit in range(4, -1, -1):
-                lines.append(f"alter vcode_{line.lower()}{bit} dc = {corner.vdd * ((code >> bit) & 1):g}")
-        lines.append("op")
-        for line in BUFFER_LINES:
-            name = f"mux_{line.lower()}_{code}"
-            lines += [f"let {name} = v(t{line.lower()})", f"echo {name} = $&{name}"]
-    lines += [".endc", ".end"]
-    return "\n".join(lines) + "\n"
-
-
 def read_mux(text, vref):
     """Each line's mux output in volts for codes 0 to 31, which must lie on the string below VREF."""
     names = [f"mux_{line.lower()}_{code}" for line in BUFFER_LINES for code in range(trim.CODES)]
@@ -344,7 +317,8 @@ def sweep_deck(corner, seeds):
 def run_mux(job):
     corner_name, folder = job
     corner = spice.corner(corner_name)
-    return read_mux(spice.run(mux_deck(corner), folder, "mux"), corner.param("vref"))
+    deck = levels.levels_deck(corner, None, buffers=False)
+    return read_mux(spice.run(deck, folder, "mux"), corner.param("vref"))
 
 
 def run_sweep(job):

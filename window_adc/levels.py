@@ -13,11 +13,16 @@ def code_nodes(line):
     return [f"code_{line.lower()}{bit}" for bit in range(4, -1, -1)]
 
 
-def levels_deck(corner, seed):
-    """Ladder, bias and the six buffers at DC, stepped through every code."""
+def levels_deck(corner, seed, buffers=True):
+    """Ladder, bias and the six buffers at DC, stepped through every code.
+
+    Without buffers the deck prints each mux output instead (mux_LINE_CODE), which at DC is the voltage
+    of the tap that the mux selects, because a buffer input draws no current.
+    """
     vdd = corner.vdd
     nodes = " ".join(node for line in LINES for node in code_nodes(line))
-    lines = ["* reference levels", spice.header(corner), spice.cells(corner, extra=())]
+    title = "* reference levels" if buffers else "* ladder taps through the muxes"
+    lines = [title, spice.header(corner), spice.cells(corner, extra=())]
 
     # reference, supply and the blocks
     lines += [f"vdd vdd 0 {vdd:g}", f"vref vref 0 {corner.param('vref'):g}", "vpd pd 0 0",
@@ -25,19 +30,24 @@ def levels_deck(corner, seed):
               f"xladder vref pd {nodes} tcp tcn tup tun tdp tdn vdd 0 ladder"]
     for line in LINES:
         name = line.lower()
-        lines.append(f"xbuf{name} t{name} ref{name} ref{name} vbn pd vdd 0 refbuf")
+        if buffers:
+            lines.append(f"xbuf{name} t{name} ref{name} ref{name} vbn pd vdd 0 refbuf")
         lines += [f"v{node} {node} 0 dc 0" for node in code_nodes(line)]
 
     # step every line through its codes together
-    lines += [".control", mismatch.alter_lines(seed, BUFFERS).rstrip()]
+    lines += [".control"]
+    if buffers:
+        lines.append(mismatch.alter_lines(seed, BUFFERS).rstrip())
+    prefix, output = ("level", "ref") if buffers else ("mux", "t")
     for code in range(CODES):
         for line in LINES:
             for bit, node in zip(range(4, -1, -1), code_nodes(line)):
                 lines.append(f"alter v{node} dc = {vdd * ((code >> bit) & 1):g}")
         lines.append("op")
         for line in LINES:
-            lines.append(f"let level_{line.lower()}_{code} = v(ref{line.lower()})")
-            lines.append(f"echo level_{line.lower()}_{code} = $&level_{line.lower()}_{code}")
+            name = f"{prefix}_{line.lower()}_{code}"
+            lines.append(f"let {name} = v({output}{line.lower()})")
+            lines.append(f"echo {name} = $&{name}")
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 

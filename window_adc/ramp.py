@@ -186,11 +186,10 @@ def valid_from(valid):
 
 def line_references(result):
     """Each slice's line differential at the trimmed codes less the centre reference of its trip point, in mV."""
-    tables, codes = result["tables_v"], result["final"]["codes"]
-    pairs = {"C": ("CP", "CN"), "U": ("UP", "UN"), "D": ("DP", "DN")}
+    tables = result["tables_v"]
     centre = 1000 * (tables["CP"][16] - tables["CN"][16])
-    line = {select: 1000 * (tables[p][codes[p]] - tables[n][codes[n]]) - centre for select, (p, n) in pairs.items()}
-    return np.array([line[select] for select in result["final"]["selects"]])
+    line = model.line_references(tables, result["final"]["codes"])
+    return np.array([line[select] - centre for select in result["final"]["selects"]])
 
 
 def model_codes(result, inputs_mv):

@@ -148,52 +148,18 @@ def ramp_figures(thresholds, low, high):
     return inl, span.astype(int)
 
 
-def shift_grid(centred, lowest, highest, gains, up_shifts, down_shifts, centre, sigma):
-    """Noiseless sine SNDR and ramp span for every pair of shifts, as (up, down) arrays.
+def split_sums(centred, lowest, highest, gains, up_shifts, down_shifts, points, weights):
+    """Sums of n_H over the points for every pair of shifts, as (up, down) arrays.
 
-    n_H splits into the unmoved slices' count and the two moved groups' counts, so the sums that the SNDR
-    needs (mean, mean square and the signal bin) follow for every pair from one pass over each group.
+    n_H splits into the unmoved slices' count and the two moved groups' counts, so the sum of the count,
+    of its square and of its product with each weight vector follow for every pair from one pass over each
+    group. Returns those three, the last as a list, and the counts at the first and last point.
     """
-    inputs = sine.inputs(sigma, centre)
-    count = inputs.size
-    bin_phase = np.exp(-2j * np.pi * sine.PERIODS * np.arange(count) / count)
-    ends = np.array([centre - sigma, centre + sigma])
-    moved = np.zeros(SLICES, dtype=bool)
-    moved[lowest] = moved[highest] = True
-
-    def counts(thresholds, points):
-        return (thresholds[..., :, None] < points).sum(axis=-2).astype(float)
-
-    base = counts(centred[~moved], inputs)
-    up = counts(centred[lowest][None, :] + gains[lowest][None, :] * up_shifts[:, None], inputs)
-    down = counts(centred[highest][None, :] + gains[highest][None, :] * down_shifts[:, None], inputs)
-    first = base.sum() + up.sum(axis=1)[:, None] + down.sum(axis=1)[None, :]
-    second = ((base ** 2).sum() + (up ** 2).sum(axis=1)[:, None] + (down ** 2).sum(axis=1)[None, :]
-              + 2 * (up @ base)[:, None] + 2 * (down @ base)[None, :] + 2 * up @ down.T)
-    signal = np.abs(base @ bin_phase + (up @ bin_phase)[:, None] + (down @ bin_phase)[None, :]) ** 2
-    rest = count * second - first ** 2 - 2 * signal
-    with np.errstate(divide="ignore"):
-        sndr = 10 * np.log10(2 * signal / rest)
-
-    reached = (counts(centred[~moved], ends)[None, None, :]
-               + counts(centred[lowest][None, :] + gains[lowest][None, :] * up_shifts[:, None], ends)[:, None, :]
-               + counts(centred[highest][None, :] + gains[highest][None, :] * down_shifts[:, None], ends)[None, :, :])
-    return sndr, (reached[:, :, 1] - reached[:, :, 0]).astype(int)
-
-
-def ramp_grid(centred, lowest, highest, gains, up_shifts, down_shifts, low, high):
-    """INL in LSB and span in codes of the uniform ramp for every pair of shifts, as (up, down) arrays.
-
-    The same split as shift_grid: the least-squares line of n_H over the ramp needs only the sums of the
-    count, its square and its product with the input.
-    """
-    ramp = np.linspace(low, high, RAMP_POINTS)
-    centred_ramp = ramp - ramp.mean()
     moved = np.zeros(SLICES, dtype=bool)
     moved[lowest] = moved[highest] = True
 
     def counts(thresholds):
-        return (thresholds[..., :, None] < ramp).sum(axis=-2).astype(float)
+        return (thresholds[..., :, None] < points).sum(axis=-2).astype(float)
 
     base = counts(centred[~moved])
     up = counts(centred[lowest][None, :] + gains[lowest][None, :] * up_shifts[:, None])
@@ -201,15 +167,45 @@ def ramp_grid(centred, lowest, highest, gains, up_shifts, down_shifts, low, high
     first = base.sum() + up.sum(axis=1)[:, None] + down.sum(axis=1)[None, :]
     second = ((base ** 2).sum() + (up ** 2).sum(axis=1)[:, None] + (down ** 2).sum(axis=1)[None, :]
               + 2 * (up @ base)[:, None] + 2 * (down @ base)[None, :] + 2 * up @ down.T)
-    moment = base @ centred_ramp + (up @ centred_ramp)[:, None] + (down @ centred_ramp)[None, :]
-    spread = (centred_ramp ** 2).sum()
-    slope = moment / spread
+    weighted = [base @ weight + (up @ weight)[:, None] + (down @ weight)[None, :] for weight in weights]
+    ends = [base[index] + up[:, index][:, None] + down[:, index][None, :] for index in (0, -1)]
+    return first, second, weighted, ends
+
+
+def shift_grid(centred, lowest, highest, gains, up_shifts, down_shifts, centre, sigma):
+    """Noiseless sine SNDR and ramp span for every pair of shifts, as (up, down) arrays."""
+    inputs = sine.inputs(sigma, centre)
+    count = inputs.size
+    bin_phase = np.exp(-2j * np.pi * sine.PERIODS * np.arange(count) / count)
+    first, second, (projection,), _ = split_sums(centred, lowest, highest, gains, up_shifts, down_shifts, inputs,
+                                                 [bin_phase])
+    signal = np.abs(projection) ** 2
+    rest = count * second - first ** 2 - 2 * signal
+    with np.errstate(divide="ignore"):
+        sndr = 10 * np.log10(2 * signal / rest)
+
+    # span over the window's ends
+    ends = np.array([centre - sigma, centre + sigma])
+    _, _, _, (low, high) = split_sums(centred, lowest, highest, gains, up_shifts, down_shifts, ends, [])
+    return sndr, (high - low).astype(int)
+
+
+def ramp_grid(centred, lowest, highest, gains, up_shifts, down_shifts, low, high):
+    """INL in LSB and span in codes of the uniform ramp for every pair of shifts, as (up, down) arrays.
+
+    The least-squares line of n_H over the ramp needs only the sums of the count, its square and its
+    product with the input.
+    """
+    ramp = np.linspace(low, high, RAMP_POINTS)
+    centred_ramp = ramp - ramp.mean()
+    first, second, (moment,), (lowest_count, highest_count) = split_sums(
+        centred, lowest, highest, gains, up_shifts, down_shifts, ramp, [centred_ramp])
+    slope = moment / (centred_ramp ** 2).sum()
     residual = np.sqrt(np.maximum(second - first ** 2 / RAMP_POINTS - slope * moment, 0) / RAMP_POINTS)
     lsb = (high - low) / SLICES
     with np.errstate(divide="ignore", invalid="ignore"):
         inl = np.where(slope > 0, residual / (slope * lsb), np.inf)
-    span = (base[-1] + up[:, -1][:, None] + down[:, -1][None, :]) - (base[0] + up[:, 0][:, None] + down[:, 0][None, :])
-    return inl, span.astype(int)
+    return inl, (highest_count - lowest_count).astype(int)
 
 
 def sine_sndr(thresholds, centre, amplitude):
