@@ -75,12 +75,15 @@ cdout0 dout0 0 10f
 * Shunt every node with 1e12 ohm and allow more operating-point iterations, because in power-down several
 * stack nodes are held by leakage alone, and the operating point at -40 C failed without both. The shunts
 * add at most a few nA.
-.option rshunt=1e12 itl1=2000 itl6=2000
+.option rshunt=1e12 itl1=2000 itl6=2000 klu
 
 * Take the current from a transient, because a failed operating point would silently become one.
 .tran 1n 400n
 .meas tran iavdd avg i(vdda) from=300n to=400n
 .meas tran iavref avg i(vref) from=300n to=400n
-.meas tran ipd_ua param='-(iavdd + iavref) * 1e6'
-.save i(vdda) i(vref)
+
+* Fail the figure where the latches did not start decided, because a transient operating point drops .ic.
+.meas tran dout_start find v(dout0) at=0
+.meas tran ipd_ua param='dout_start < 0.1 ? -(iavdd + iavref) * 1e6 : 1000'
+.save i(vdda) i(vref) v(dout0)
 .end

@@ -6,6 +6,10 @@
 .include ../spice/slice.spice
 .include ../spice/bias.spice
 
+* Solve with KLU. With the default sparse solver every operating point at ss fell back to minutes of gmin
+* stepping, and after the select alter it wandered past the rppd's vmax.
+.option klu
+
 * supplies, clock low so every comparator precharges
 vdd vdd 0 {vdd}
 vclock clock 0 0

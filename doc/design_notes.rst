@@ -68,6 +68,26 @@ Tap settling from the drained state
    they load the string and the taps more than they absorb the buffer's start-up kick. The tap now follows
    the buffer, which barely moves for 50 ns from a drained output, so the plan's 30 ns stays out of reach.
 
+Tap settling from the power-down steady state
+   Since the lines were decoupled, the output pull-up of each buffer lifts its line to VDD in power-down,
+   so the drained start above was not the state that the chip wakes from, and the bench's 50 mV check at
+   release could no longer pass. The ``ladder_settle`` and ``bias_start`` benches now drive the line
+   networks of ``adc_core`` (the 1.1 kOhm rppd, three wire sections and their decoupling) and start from
+   the power-down operating point, and each checks that every line sits at VDD before release. From that
+   state the worst tap (CP) settles to 1 mV 102 ns after release at ss and the lines' far ends 134.8 ns
+   after it, while the string alone settles in 38 ns (schematic). The buffer pulls its line down from VDD
+   through the isolation resistor and its input is disturbed until the loop recovers. No attempt has been
+   made from this state yet. The wake rows hold because VALID rises five cycles after the release.
+
+REFC undershoot after release at ss
+   From the power-down state REFC undershoots to 0.43 V at ss about 80 ns after the release and settles
+   about 110 ns after it. The line's recovery couples through the buffers' sinks into VBN by about 1.7 mV,
+   which moves the bias's own VBN leg by 5% until 96 ns after the release, while a buffer's tail current
+   is settled at 46 ns. The start-up row therefore times the bias current that the buffers receive (the
+   tail of buffer CP), 46.25 ns at ss, and the bench prints the supply current's settling (113.3 ns at ss)
+   beside it, because the supply current carries the line's slewing, which the wake rows judge. A power-down
+   state nearer the line's level, or a stronger sink, would shorten both and has not been tried.
+
 Start-up sense device
    A 0.13 um sense NMOS had a threshold above the settled VBN, so the kick device stayed on and pushed the
    core to 32 uA at tt. The sense NMOS now has L = 0.5 um, like the diode.
@@ -139,6 +159,23 @@ Leakage in power-down
 
 Trim
 ----
+
+Inner slices never moved
+   The first line-choice search scored each single-slice move at the shift pair in use. With shifts near
+   2 sigma_OS an inner slice moved toward the centre lands beyond the window's far side, so no such move
+   ever scored better and the search ended at the fold. Each move is now scored with its own best shift
+   pair, from sums of each threshold's own terms, so one move costs a grid of sums, not a grid of counts.
+
+Moved slices on assumed gains
+   The first round of the trim at tt (seed 7, schematic) assumed a gain ratio of 1 for every slice it
+   moved. It predicted 25.86 dB and 30 codes, but the moved slices, bisected on their lines at those codes,
+   had gain ratios of 0.67 to 1.08 and gave 19.74 dB and 28 codes. The trim now bisects every moved slice
+   at its candidate's codes, keeps each bisection by slice, line and codes, searches again with the
+   measured gains and takes the best candidate whose moved slices were all bisected at its own codes,
+   after at most three rounds. The second round gave 23.83 dB and 30 codes, and the third changed nothing
+   (``python3 -m window_adc.trim_flow --corner tt``). The same trim earlier took a moved slice at
+   centred + g (R_line - R_C), which is off by (1 - g)(R_C - R_0), a few millivolts for g = 0.6 after 10 mV
+   of centring. It now takes t_C + g (R_line - R_0), the form in which the gains are measured.
 
 Centre codes off the common mode
    The first centring chose the REFC code pair by its differential alone and took CP 4 and CN 7, 21 mV
@@ -234,7 +271,19 @@ Macro run time in CI
 Levels by one DC sweep
    The 32 operating points of the levels run each fall back to gmin stepping (2.5 minutes at ss). A single
    DC sweep of a code source decoded into the pins' bits by behavioural sources took 6.3 minutes at ss and
-   returned levels that stepped from -38 to +26 mV a code, so the levels run keeps its operating points.
+   returned levels that stepped from -38 to +26 mV a code, so the levels run kept its operating points.
+   Because a buffer input draws no DC current, the trim now takes its tables as the model does, from the
+   mux run (32 operating points of the ladder alone) and one DC sweep of the seed's six buffers. The two
+   routes agree within 0.001 mV at ss and tt, and the levels take 39 CPU seconds at ss against 191
+   (``python3 -m window_adc.blocks --levels-check 7``, schematic).
+
+Operating point of the phase-margin bench at ss
+   At ss every operating point of ``refbuf_ac`` fell back to gmin stepping under the default sparse solver
+   (about 115 s each), and after the select sources were altered every rppd of the lines, the zero resistor
+   and the bias passed its vmax on the way. The sign-off run of commit 9dd3b0a spent 29 minutes in this
+   bench at ss. The deck now solves with KLU, which still steps gmin but converges at once. The margins
+   are unchanged to 0.0001 degree at tt, ss and ff, and the bench takes 43 CPU seconds at ss against 462
+   (``signoff sim signoff/adc.toml refbuf_ac``, schematic).
 
 Layout
 ------
@@ -368,7 +417,14 @@ Reversed shift taps as a planted fault
    62 mV for every code. The model bench reads the tables through the muxes, and with that slip its median
    SNDR at ss fell from 20.51 to 18.08 dB and its yield from 37 to 18 seeds (``signoff sim`` of the model
    bench on a patched copy). The project row sndr_median, the median SNDR of the 50 seeds at ss with the
-   searched trim of at least 19 dB, catches it while the yield row is open.
+   searched trim of at least 19 dB, caught it while the yield row was open, but its rerun cost a second
+   model bench (700 to 860 CPU seconds) in every sign-off. The fault is now aimed at the short bench
+   ``model_ladder``, which reads the model's taps through the muxes as the model bench does (45 CPU
+   seconds at ss) and prints the reach and least step of the shifted lines. On the product REFU and REFD
+   reach 122.0 mV toward the centre at ss in steps of at least 1.97 mV, and with the reversed taps they
+   reach 63.0 mV and step by -1.97 mV (``python3 -m window_adc.model_ladder --corner ss`` on a patched
+   copy), so the project row model_shift_reach (at least 80 mV, twice the widest sigma_OS of the
+   specification) catches it.
 
 CI time
 -------

@@ -220,17 +220,18 @@ def test_model_reader_known_answer():
     model = plots.read_model(CASES / "datasheet_model.json")
     assert model["corner"] == "ss_1p08V_m40C" and model["noise_mv"] == 0.8
     assert model["seeds"].tolist() == [1, 2, 3, 4, 5]
-    assert list(model["series"]) == ["searched", "plain", "inl", "one_reference"]
-    assert model["series"]["searched"][2] == 22.3 and model["series"]["one_reference"][2] == 18.0
+    assert list(model["series"]) == ["line", "searched", "plain", "one_reference"]
+    assert model["series"]["line"][2] == 22.3 and model["series"]["one_reference"][2] == 18.0
+    assert model["series"]["searched"][2] == 21.0
 
 
 def test_garbled_or_missing_model_fails(tmp_path):
-    with pytest.raises(plots.PlotError, match="searched holds a value that is not a finite number"):
+    with pytest.raises(plots.PlotError, match="line holds a value that is not a finite number"):
         plots.read_model(CASES / "datasheet_model_garbled.json")
     with pytest.raises(plots.PlotError, match="no file"):
         plots.read_model(tmp_path / "model.json")
     (tmp_path / "model.json").write_text("{\"corner\": \"ss\", \"seeds\": 2, \"noise_mv\": 1, \"sigma_os_mv\": [1, 2],"
-                                         " \"sndr_db\": {\"searched\": [20, 21]}}")
+                                         " \"sndr_db\": {\"line\": [20, 21]}}")
     with pytest.raises(plots.PlotError, match="no one_reference"):
         plots.read_model(tmp_path / "model.json")
 

@@ -234,9 +234,31 @@ def test_ramp_flips_known_answer():
     found, worst, index, skipped = measure.ramp_flips(ramp, bits, trips)
     assert found[0] == (0, 0.5, True)
     assert found[1] == (1, -1.0, True)
-    assert found[2] == (2, 4.0, False)
+    assert found[2] == (2, 7.0, False)
     assert skipped == [3]
-    assert worst == 4.0 and index == 2
+    assert worst == 7.0 and index == 2
+
+
+def test_a_slice_that_never_flips_fails_by_the_whole_ramp():
+    # a ramp of 1.4 mV steps, where slice 1 lies 3 mV inside and stays low, as a late REFU slice would
+    ramp = [-28.0 + 1.4 * step for step in range(41)]
+    flips = [[0] * 20 + [1] * 21, [0] * 41]
+    found, worst, index, skipped = measure.ramp_flips(ramp, flips, [0.0, 25.0])
+    print(f"flips {found}, worst {worst:.2f} mV at slice {index}")
+    assert found[1] == (1, pytest.approx(56.0), False)
+    assert (worst, index) == (pytest.approx(56.0), 1)
+    assert worst > 3.0 and not skipped
+
+    # high throughout counts the same, with the other sign, in either order
+    found, worst, index, _ = measure.ramp_flips(ramp, [[1] * 41, flips[0]], [-20.0, 0.0])
+    assert found[0] == (0, pytest.approx(-56.0), False)
+    assert (worst, index) == (pytest.approx(56.0), 0)
+
+
+def test_a_late_flip_inside_the_ramp_is_measured():
+    ramp = [0.0, 1.0, 2.0, 3.0, 4.0, 5.0]
+    found, worst, index, _ = measure.ramp_flips(ramp, [[1, 0, 0, 0, 1, 1]], [2.0])
+    assert found[0] == (0, 1.5, True)
 
 
 def test_ramp_flips_picks_the_worst_in_either_order():

@@ -372,45 +372,56 @@ def test_threshold_error_finds_the_worst_slice_in_either_order():
 
 
 def test_summary_counts_passes_and_the_gain():
-    results = [{"sndr_db": {"plain": plain, "inl": plain + 1, "searched": plain + 2, "one_reference": plain - 1}}
-               for plain in (17.0, 18.0, 19.0, 20.5)]
+    results = [{"sndr_db": {"plain": plain, "searched": plain + 1, "line": plain + 2.5, "one_reference": plain - 1}}
+               for plain in (17.0, 18.0, 19.0, 16.0)]
     figures = model.summary(results)
     print(figures)
-    assert figures["sndr_pass_seeds_plain"] == 2
-    assert figures["sndr_pass_seeds_searched"] == figures["sndr_pass_seeds"] == 4
-    assert figures["sndr_pass_seeds_one_reference"] == 1
-    assert figures["sndr_median_db_inl"] == pytest.approx(19.5)
-    assert figures["osdm_gain_db"] == pytest.approx(3.0)
+    assert figures["sndr_pass_seeds_plain"] == 1
+    assert figures["sndr_pass_seeds_searched"] == 2
+    assert figures["sndr_pass_seeds_line"] == figures["sndr_pass_seeds"] == 3
+    assert figures["sndr_pass_seeds_one_reference"] == 0
+    assert figures["sndr_median_db_searched"] == pytest.approx(18.5)
+    assert figures["sndr_median_db_line"] == figures["sndr_median_db"] == pytest.approx(20.0)
+    assert figures["osdm_gain_db"] == pytest.approx(3.5)
+
+
+def test_summary_takes_the_default_trim_not_the_best():
+    results = [{"sndr_db": {"plain": 25.0, "searched": 24.0, "line": 18.0, "one_reference": 17.0}}] * 3
+    figures = model.summary(results)
+    assert model.DEFAULT_METHOD == "line"
+    assert figures["sndr_pass_seeds"] == 0
+    assert figures["osdm_gain_db"] == pytest.approx(1.0)
 
 
 def test_model_record_reads():
-    record = model.load_result(CASES / "model_result.json")
+    record = model.load_result(CASES / "trim_model_result.json")
     assert record["seeds"] == [1, 2, 3]
-    assert record["sndr_db"]["searched"][1] == 21.0
+    assert record["sndr_db"]["line"][1] == 22.6
 
 
 @pytest.mark.parametrize("case", ["model_result_short.json", "model_result_no_noise.json", "model_result_garbled.json",
-                                  "model_result_none.json"])
+                                  "model_result_none.json", "model_result.json"])
 def test_bad_model_records_fail(case):
+    # the last record holds no line trim
     with pytest.raises(model.ModelError):
         model.load_result(CASES / case)
 
 
 def test_bench_record_round_trip(tmp_path):
-    record = json.loads((CASES / "model_result.json").read_text())
-    record["sndr_db"]["inl"][2] = "19.0"
+    record = json.loads((CASES / "trim_model_result.json").read_text())
+    record["sndr_db"]["line"][2] = "19.0"
     path = tmp_path / "model.json"
     path.write_text(json.dumps(record))
-    with pytest.raises(model.ModelError, match="inl"):
+    with pytest.raises(model.ModelError, match="line"):
         model.load_result(path)
 
 
-# Design review R1: pass rates of the three trims on ideal Gaussian thresholds (sigma 30 mV), five sets of 50
-# seeds from numpy's default_rng seeded 1000 to 1004, apart from the project's seeds. Measured on the trim as
-# it stands: plain 97, inl 208 and searched 216 of the 250 seeds at 19 dB or more.
+# Design review R1 and V1: pass rates of the three trims on ideal Gaussian thresholds (sigma 30 mV), five sets
+# of 50 seeds from numpy's default_rng seeded 1000 to 1004, apart from the project's seeds. Measured on the
+# trim as it stands: plain 97, searched 216 and line 245 of the 250 seeds at 19 dB or more.
 R1_SETS = 5
 R1_SEEDS = 50
-R1_PASS_RATES = {"plain": 97 / 250, "inl": 208 / 250, "searched": 216 / 250}
+R1_PASS_RATES = {"plain": 97 / 250, "searched": 216 / 250, "line": 245 / 250}
 R1_TOLERANCE = 0.04
 
 
@@ -428,7 +439,7 @@ def ideal_set(set_number):
     return found
 
 
-def test_design_review_r1_pass_rates_on_ideal_thresholds():
+def test_design_review_pass_rates_on_ideal_thresholds():
     totals = {method: [] for method in model.METHODS}
     with ProcessPoolExecutor(max_workers=4) as pool:
         for set_number, found in enumerate(pool.map(ideal_set, range(R1_SETS))):
@@ -437,11 +448,12 @@ def test_design_review_r1_pass_rates_on_ideal_thresholds():
                                                    for method, values in found.items()), flush=True)
             for method, values in found.items():
                 totals[method] += values
-    for method, values in totals.items():
-        rate = np.mean(np.array(values) >= model.PASS_DB)
+    rates = {method: np.mean(np.array(values) >= model.PASS_DB) for method, values in totals.items()}
+    for method, rate in rates.items():
         print(f"{method}: {100 * rate:.1f}% pass, {100 * R1_PASS_RATES[method]:.1f}% expected")
         assert rate == pytest.approx(R1_PASS_RATES[method], abs=R1_TOLERANCE)
-    assert np.mean(np.array(totals["searched"]) >= model.PASS_DB) > np.mean(np.array(totals["plain"]) >= model.PASS_DB) + 0.3
+    assert rates["searched"] > rates["plain"] + 0.3
+    assert rates["line"] > rates["searched"] + 0.05
 
 
 def test_each_line_has_its_own_gates():

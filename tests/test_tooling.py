@@ -1,5 +1,6 @@
 """Runner, level table and generated include tests."""
 
+import os
 from pathlib import Path
 
 import numpy as np
@@ -108,3 +109,56 @@ def test_missing_extracted_slice_fails(monkeypatch):
     monkeypatch.setenv("SLICE_NETLIST", str(ROOT / "build" / "nokit" / "slice.spice"))
     with pytest.raises(spice.SpiceError):
         spice.cells(spice.corner("tt"))
+
+
+CASES = ROOT / "tests" / "cases"
+
+
+def fake_ngspice(tmp_path, monkeypatch, notes):
+    """An ngspice on PATH that prints a short log and the notes of a case on stderr."""
+    folder = tmp_path / "bin"
+    folder.mkdir()
+    script = folder / "ngspice"
+    script.write_text(f"#!/bin/sh\necho 'Circuit: latch'\ncat '{CASES / notes}' >&2\necho 'settle_ns = 1.5'\n")
+    script.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{folder}:{os.environ['PATH']}")
+    monkeypatch.setenv("SPICE_USERINIT_DIR", str(tmp_path))
+
+
+@pytest.mark.parametrize("notes", ["fallback_transient_op.log", "fallback_transient_iterations.log"])
+def test_fallback_fails_a_deck_with_initial_conditions(tmp_path, monkeypatch, notes):
+    fake_ngspice(tmp_path, monkeypatch, notes)
+    with pytest.raises(spice.SpiceError, match="drops .ic"):
+        spice.run((CASES / "fallback_deck_ic.sp").read_text(), tmp_path / "run")
+
+
+@pytest.mark.parametrize("notes", ["fallback_transient_op.log", "fallback_transient_iterations.log"])
+def test_fallback_passes_a_deck_without_initial_conditions(tmp_path, monkeypatch, notes):
+    fake_ngspice(tmp_path, monkeypatch, notes)
+    text = spice.run((CASES / "fallback_deck_plain.sp").read_text(), tmp_path / "run")
+    assert spice.values(text, "settle_ns")["settle_ns"] == 1.5
+
+
+def test_converged_operating_point_passes_a_deck_with_initial_conditions(tmp_path, monkeypatch):
+    fake_ngspice(tmp_path, monkeypatch, "fallback_converged.log")
+    text = spice.run((CASES / "fallback_deck_ic.sp").read_text(), tmp_path / "run")
+    assert "settle_ns" in text
+
+
+def test_fallback_in_the_log_itself_fails():
+    deck = (CASES / "fallback_deck_ic.sp").read_text()
+    with pytest.raises(spice.SpiceError):
+        spice.check_fallback(deck, "Circuit: latch\n", "Note: Transient op started\n")
+    spice.check_fallback(deck, "Circuit: latch\nNote: Starting dynamic gmin stepping\n")
+
+
+@pytest.mark.parametrize("source_ohms", [(600.0, 150.0), (150.0, 600.0)])
+def test_ramp_deck_drives_each_input_through_its_own_impedance(tmp_path, source_ohms):
+    final = {"median_mv": 0.0, "sigma_os_mv": 30.0, "sel_word": 0, "selects": ["C"] * 31,
+             "codes": {"CP": 16, "CN": 16, "UP": 15, "UN": 15, "DP": 15, "DN": 15}}
+    deck = ramp.ramp_deck(spice.corner("tt"), 7, {"final": final}, tmp_path, source_ohms=source_ohms)[0]
+    lines = deck.splitlines()
+    assert f"rinp inp_source inp {source_ohms[0]:g}" in lines and f"rinn inn_source inn {source_ohms[1]:g}" in lines
+    plain = ramp.ramp_deck(spice.corner("tt"), 7, {"final": final}, tmp_path)[0].splitlines()
+    assert f"rinp inp_source inp {thresholds.DRIVER_OHMS:g}" in plain
+    assert f"rinn inn_source inn {thresholds.DRIVER_OHMS:g}" in plain

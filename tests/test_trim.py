@@ -94,7 +94,7 @@ def test_select_word_encoding():
     assert bits[:2] == [1, 0]
 
 
-@pytest.mark.parametrize("method", ["plain", "searched"])
+@pytest.mark.parametrize("method", ["plain", "searched", "line"])
 def test_order_does_not_matter(method):
     rng = np.random.default_rng(5)
     values = list(rng.normal(4.0, 30.0, 31))
@@ -111,7 +111,7 @@ def test_order_does_not_matter(method):
     assert results["descending"][0].selects[:5] == ("D",) * 5
 
 
-@pytest.mark.parametrize("method", ["inl", "searched"])
+@pytest.mark.parametrize("method", ["searched", "line"])
 def test_search_beats_or_equals_plain(method):
     rng = np.random.default_rng(21)
     better = 0
@@ -119,24 +119,19 @@ def test_search_beats_or_equals_plain(method):
         values = rng.normal(rng.uniform(-8, 8), rng.uniform(22, 38), 31)
         plain = trim.trim(values, method="plain")
         found = trim.trim(values, method=method)
-        print(f"set {seed}: plain INL {plain.inl_lsb:.3f} SNDR {plain.sndr_db:.2f} span {plain.span_codes}, "
-              f"{method} INL {found.inl_lsb:.3f} SNDR {found.sndr_db:.2f} span {found.span_codes}")
-        if method == "inl":
-            if plain.span_codes >= trim.MIN_SPAN:
-                assert found.inl_lsb <= plain.inl_lsb + 1e-9
-            better += found.inl_lsb < plain.inl_lsb - 1e-6
-        else:
-            if plain.span_codes >= trim.MIN_SPAN + trim.SPAN_MARGIN:
-                assert found.sndr_db >= plain.sndr_db - 1e-9
-            better += found.sndr_db > plain.sndr_db + 1e-6
+        print(f"set {seed}: plain SNDR {plain.sndr_db:.2f} span {plain.span_codes}, "
+              f"{method} SNDR {found.sndr_db:.2f} span {found.span_codes}, {found.moves} inner moves")
+        if plain.span_codes >= trim.SPAN_AIM and method == "searched":
+            assert found.sndr_db >= plain.sndr_db - 1e-9
+        better += found.sndr_db > plain.sndr_db + 1e-6
         assert found.span_codes >= min(trim.MIN_SPAN, plain.span_codes)
     assert better >= 6
 
 
-def test_searched_is_the_default():
+def test_line_is_the_default():
     values = np.random.default_rng(8).normal(0.0, 30.0, 31)
-    assert trim.trim(values).as_dict() == trim.trim(values, method="searched").as_dict()
-    assert trim.trim(values).method == "searched"
+    assert trim.trim(values).as_dict() == trim.trim(values, method="line").as_dict()
+    assert trim.trim(values).method == "line"
 
 
 def test_sine_sndr_of_ideal_quantiser():
@@ -158,15 +153,18 @@ def test_span_kept_when_possible():
     assert result.span_codes >= trim.MIN_SPAN
 
 
-def test_widest_span_when_28_is_out_of_reach():
-    # move two thresholds far below and two far above, where no pair of shifts brings 28 codes into the window
+@pytest.mark.parametrize("method", ["searched", "line"])
+def test_widest_span_when_28_is_out_of_reach(method):
+    # move two thresholds far below and two far above, where no choice brings 28 codes into the window
     values = SPACED[:]
     values[5], values[6], values[24], values[25] = -150.0, -149.0, 170.0, 171.0
-    result = trim.trim(values)
+    result = trim.trim(values, method=method)
     plain = trim.trim(values, method="plain")
-    print(f"far set: searched span {result.span_codes}, plain span {plain.span_codes}")
+    print(f"far set: {method} span {result.span_codes}, marked short {result.span_short}, plain span {plain.span_codes}")
     assert result.span_codes == 27
+    assert result.span_short
     assert plain.span_codes <= result.span_codes
+    assert not trim.trim(SPACED, method=method).span_short
 
 
 def test_inl_of_ideal_staircase():
@@ -181,12 +179,22 @@ def test_inl_of_ideal_staircase():
     assert inl_bunched[0] > 2 * inl[0]
 
 
-def test_gains_scale_the_shift():
-    result = trim.trim(SPACED, method="plain", gains={0: 0.5, 30: 1.5})
-    centred = result.centred_mv
-    assert result.thresholds_mv[0] == pytest.approx(centred[0] + 0.5 * result.shifts_mv["U"])
-    assert result.thresholds_mv[30] == pytest.approx(centred[30] + 1.5 * result.shifts_mv["D"])
-    assert result.thresholds_mv[1] == pytest.approx(centred[1] + result.shifts_mv["U"])
+def test_gains_scale_the_line_level():
+    # the measuring reference R_0 is 0 mV on nominal tables, and REFC is centred at -10 mV
+    result = trim.trim(SPACED, method="plain", gains={"U": {0: 0.5}, "D": {30: 1.5, 0: 3.0}})
+    levels = {line: result.shifts_mv[line] - 10.0 for line in "UD"}
+    assert result.thresholds_mv[0] == pytest.approx(SPACED[0] + 0.5 * levels["U"])
+    assert result.thresholds_mv[30] == pytest.approx(SPACED[30] + 1.5 * levels["D"])
+    assert result.thresholds_mv[1] == pytest.approx(SPACED[1] + levels["U"])
+    assert result.thresholds_mv[1] == pytest.approx(result.centred_mv[1] + result.shifts_mv["U"])
+
+
+def test_one_gain_list_serves_both_lines():
+    gains = [1.0] * 31
+    gains[0], gains[30] = 0.5, 1.5
+    by_slice = trim.trim(SPACED, method="plain", gains=gains)
+    by_line = trim.trim(SPACED, method="plain", gains={"U": {0: 0.5}, "D": {30: 1.5}})
+    assert by_slice.thresholds_mv == pytest.approx(by_line.thresholds_mv)
 
 
 def test_shift_comes_from_the_tables():
@@ -220,11 +228,14 @@ def test_bad_tables_fail():
         trim.trim(SPACED, tables=tables)
 
 
-def test_bad_gain_and_method_fail():
+@pytest.mark.parametrize("gains", [{3: -1.0}, {40: 1.0}, {"U": {3: float("nan")}}, {"U": {}, "X": {}},
+                                   {"D": {"three": 1.0}}, [1.0] * 30 + ["high"]])
+def test_bad_gains_fail(gains):
     with pytest.raises(trim.TrimError):
-        trim.trim(SPACED, gains={3: -1.0})
-    with pytest.raises(trim.TrimError):
-        trim.trim(SPACED, gains={40: 1.0})
+        trim.trim(SPACED, gains=gains)
+
+
+def test_bad_method_fails():
     with pytest.raises(trim.TrimError):
         trim.trim(SPACED, method="fold")
 
@@ -242,41 +253,170 @@ def test_shift_grid_matches_the_direct_figures():
     centred = rng.normal(0.0, 28.0, 31)
     order = np.argsort(centred)
     lowest, highest = order[:4], order[-6:]
+    stay = np.setdiff1d(np.arange(31), np.concatenate([lowest, highest]))
     gains = rng.uniform(0.6, 1.6, 31)
-    up_shifts, down_shifts = np.array([0.0, 20.0, 47.0]), np.array([-55.0, -12.0])
+    up_levels, down_levels = np.array([0.0, 20.0, 47.0]), np.array([-55.0, -12.0])
     centre, sigma = float(np.median(centred)), 27.0
-    sndr, span = trim.shift_grid(centred, lowest, highest, gains, up_shifts, down_shifts, centre, sigma)
-    assert sndr.shape == span.shape == (3, 2)
-    for up_index, up_shift in enumerate(up_shifts):
-        for down_index, down_shift in enumerate(down_shifts):
+    sndr, span, excess = trim.shift_grid(centred[stay], centred[lowest], gains[lowest], up_levels,
+                                         centred[highest], gains[highest], down_levels, centre, sigma)
+    assert sndr.shape == span.shape == excess.shape == (3, 2)
+    for up_index, up_level in enumerate(up_levels):
+        for down_index, down_level in enumerate(down_levels):
             thresholds = centred.copy()
-            thresholds[lowest] += gains[lowest] * up_shift
-            thresholds[highest] += gains[highest] * down_shift
+            thresholds[lowest] += gains[lowest] * up_level
+            thresholds[highest] += gains[highest] * down_level
             direct = trim.sine_sndr(thresholds, centre, sigma)[0]
             _, direct_span = trim.ramp_figures(thresholds, centre - sigma, centre + sigma)
-            print(f"shifts {up_shift:+.0f} {down_shift:+.0f}: grid {sndr[up_index, down_index]:.4f} dB, "
-                  f"direct {direct:.4f} dB, span {span[up_index, down_index]} and {direct_span[0]}")
+            off = abs(np.median(thresholds) - centre) > trim.MEDIAN_LIMIT_MV
+            print(f"levels {up_level:+.0f} {down_level:+.0f}: grid {sndr[up_index, down_index]:.6f} dB, "
+                  f"direct {direct:.6f} dB, span {span[up_index, down_index]} and {direct_span[0]}, "
+                  f"median excess {excess[up_index, down_index]}")
             assert sndr[up_index, down_index] == pytest.approx(direct, abs=1e-6)
             assert span[up_index, down_index] == direct_span[0]
+            assert (excess[up_index, down_index] > 0) == off
 
 
+def test_median_excess_counts_the_slices_beyond_a_step():
+    # 31 thresholds 1 mV apart about 0, shifted so the median sits 5.5 mV high
+    values = np.arange(-15.0, 16.0) + 5.5
+    sndr, span, excess = trim.shift_grid(values, [], [], [0.0], [], [], [0.0], 0.0, 20.0)
+    assert excess[0, 0] == 4
+    sndr, span, excess = trim.shift_grid(-values, [], [], [0.0], [], [], [0.0], 0.0, 20.0)
+    assert excess[0, 0] == 4
+    sndr, span, excess = trim.shift_grid(values - 4.0, [], [], [0.0], [], [], [0.0], 0.0, 20.0)
+    assert excess[0, 0] == 0
 
-def test_ramp_grid_matches_the_direct_figures():
-    rng = np.random.default_rng(17)
-    centred = rng.normal(2.0, 30.0, 31)
-    order = np.argsort(centred)
-    lowest, highest = order[:5], order[-5:]
-    gains = rng.uniform(0.6, 1.6, 31)
-    up_shifts, down_shifts = np.array([0.0, 31.0, 58.0]), np.array([-60.0, -24.0])
-    low, high = -28.0, 32.0
-    inl, span = trim.ramp_grid(centred, lowest, highest, gains, up_shifts, down_shifts, low, high)
-    for up_index, up_shift in enumerate(up_shifts):
-        for down_index, down_shift in enumerate(down_shifts):
-            thresholds = centred.copy()
-            thresholds[lowest] += gains[lowest] * up_shift
-            thresholds[highest] += gains[highest] * down_shift
-            direct_inl, direct_span = trim.ramp_figures(thresholds, low, high)
-            print(f"shifts {up_shift:+.0f} {down_shift:+.0f}: grid INL {inl[up_index, down_index]:.6f}, "
-                  f"direct {direct_inl[0]:.6f} LSB")
-            assert inl[up_index, down_index] == pytest.approx(direct_inl[0], rel=1e-9)
-            assert span[up_index, down_index] == direct_span[0]
+
+# an ideal staircase with its two lowest inner thresholds crowded together
+INNER = [-60.0, -58.0, -56.0, -54.0, -52.0, -27.0, -26.5, *np.linspace(-28.0, 28.0, 21)[2:], 52.0, 54.0, 56.0, 58.0,
+         60.0]
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_line_trim_moves_an_inner_slice(sign):
+    values = [sign * value for value in INNER]
+    line = trim.trim(values, method="line")
+    searched = trim.trim(values, method="searched")
+    print(f"sign {sign:+d}: line {''.join(line.selects)} SNDR {line.sndr_db:.2f} dB span {line.span_codes}, "
+          f"searched {''.join(searched.selects)} SNDR {searched.sndr_db:.2f} dB")
+    # slice 5 holds -27 mV, the lower of the crowded pair, and its mirror image +27 mV
+    ordered = sorted(range(31), key=lambda index: values[index])
+    assert ordered.index(5) == (5 if sign > 0 else 25)
+    assert line.selects[5] == ("U" if sign > 0 else "D")
+    assert line.selects.count("U") + line.selects.count("D") == 11
+    assert line.selects[25] == "C"
+    assert line.moves == 1
+    assert line.sndr_db > searched.sndr_db + 1.0
+    assert line.span_codes >= trim.SPAN_AIM
+    assert abs(line.trimmed_median_mv - line.median_mv) <= trim.MEDIAN_LIMIT_MV
+
+
+def test_line_trim_keeps_the_median_within_a_step():
+    rng = np.random.default_rng(31)
+    for number in range(8):
+        values = rng.normal(0.0, 30.0, 31)
+        result = trim.trim(values, method="line")
+        print(f"set {number}: {result.moves} inner moves, median {result.trimmed_median_mv - result.median_mv:+.2f} mV "
+              f"from the centre, SNDR {result.sndr_db:.2f} dB")
+        assert abs(result.trimmed_median_mv - result.median_mv) <= trim.MEDIAN_LIMIT_MV
+
+
+def ideal_pass_counts(seeds=50):
+    """Seeds passing 19 dB on ideal sets, sigma 30 mV, gain ratios lognormal with spread 0.25, known to the trim."""
+    rng = np.random.default_rng(2024)
+    found = {method: [] for method in trim.METHODS}
+    for _ in range(seeds):
+        values = rng.normal(0.0, 30.0, 31)
+        gains = {"U": np.exp(rng.normal(0.0, 0.25, 31)), "D": np.exp(rng.normal(0.0, 0.25, 31))}
+        for method in trim.METHODS:
+            found[method].append(trim.trim(values, gains=gains, method=method).sndr_db)
+    return {method: np.array(values) for method, values in found.items()}
+
+
+def test_pass_rates_of_the_three_methods_on_ideal_sets():
+    found = ideal_pass_counts()
+    passes = {method: int((values >= 19.0).sum()) for method, values in found.items()}
+    for method, values in found.items():
+        print(f"{method}: {passes[method]} of 50 at 19 dB or more, median {np.median(values):.2f} dB")
+    assert passes["line"] >= passes["searched"] - 2
+    assert passes["searched"] >= passes["plain"] - 2
+    assert np.median(found["line"]) >= np.median(found["searched"]) - 0.5
+
+
+def exact_measure(values, gains, tables, log):
+    """Trip points of an ideal slice set at a candidate's codes, t + g (R_line - R_0), with R_0 = 0 mV."""
+    def measure(codes, lines, expected):
+        log.append((dict(codes), dict(lines)))
+        return {index: values[index] + gains[line](index, trim.line_level(tables, codes, line, 0.0))
+                for index, line in lines.items()}
+    return measure
+
+
+def test_rounds_with_constant_gains_settle_on_the_true_gains():
+    rng = np.random.default_rng(41)
+    values = rng.normal(0.0, 30.0, 31)
+    ratios = {"U": np.exp(rng.normal(0.0, 0.25, 31)), "D": np.exp(rng.normal(0.0, 0.25, 31))}
+    tables = trim.checked_tables(trim.nominal_tables())
+    calls = []
+    gains = {line: (lambda index, level, line=line: ratios[line][index] * level) for line in "UD"}
+    rounds = trim.trim_rounds(values, exact_measure(values, gains, tables, calls), tables)
+    known = trim.trim(values, tables, gains={line: list(ratios[line]) for line in "UD"})
+    print(f"{len(calls)} bisection rounds, SNDR {rounds.final.sndr_db:.2f} dB against {known.sndr_db:.2f} dB "
+          f"with the gains known")
+    assert 1 <= len(calls) <= trim.ROUNDS
+    for index, select in enumerate(rounds.final.selects):
+        if select != "C":
+            assert rounds.gains[select][index] == pytest.approx(ratios[select][index])
+            level = trim.line_level(tables, rounds.final.codes, select, 0.0)
+            assert rounds.final.thresholds_mv[index] == pytest.approx(values[index] + ratios[select][index] * level)
+    assert rounds.final.sndr_db >= known.sndr_db - 1.0
+
+
+def cycling_gain(index, level):
+    """A gain ratio of 0.5 below 25 mV of shift and 2 above, which sends a search from one side to the other."""
+    return (0.5 if abs(level) < 25.0 else 2.0) * level
+
+
+def test_naive_search_cycles_and_the_rounds_stop():
+    values = [value for value in np.linspace(-28.0, 28.0, 21)]
+    values = [-60.0, -58.0, -56.0, -54.0, -52.0, *values, 52.0, 54.0, 56.0, 58.0, 60.0]
+    tables = trim.checked_tables(trim.nominal_tables())
+
+    # a naive search that takes the latest gains at face value alternates between two shift pairs
+    gains, shifts = None, []
+    for _ in range(6):
+        result = trim.trim(values, tables, gains=gains, method="searched")
+        shifts.append((result.steps["U"], result.steps["D"]))
+        gains = {line: {index: cycling_gain(index, trim.line_level(tables, result.codes, line, 0.0))
+                        / trim.line_level(tables, result.codes, line, 0.0)
+                        for index, select in enumerate(result.selects) if select == line} for line in "UD"}
+    print(f"naive search: steps {shifts}")
+    assert shifts[2] == shifts[4] and shifts[3] == shifts[5] and shifts[2] != shifts[3]
+
+    # the rounds bisect at most three candidates and take one whose moved slices were bisected at its codes
+    for method in ("searched", "line"):
+        calls = []
+        measure = exact_measure(values, {"U": cycling_gain, "D": cycling_gain}, tables, calls)
+        rounds = trim.trim_rounds(values, measure, tables, method)
+        final = rounds.final
+        print(f"{method}: {len(calls)} bisection rounds, round {rounds.chosen_round} taken, "
+              f"SNDR {final.sndr_db:.2f} dB, span {final.span_codes}")
+        assert len(calls) <= trim.ROUNDS and len(rounds.rounds) <= trim.ROUNDS
+        bisected = {(entry["slice"], entry["line"], tuple(entry["codes"])): entry["trip_mv"] for entry in rounds.bisections}
+        for index, select in enumerate(final.selects):
+            if select != "C":
+                key = (index, select, trim.line_codes(final.codes, select))
+                assert key in bisected
+                assert final.thresholds_mv[index] == pytest.approx(bisected[key])
+        scores = [(entry["span_codes"] >= trim.SPAN_AIM, entry["sndr_db"]) for entry in rounds.rounds]
+        assert (final.span_codes >= trim.SPAN_AIM, final.sndr_db) == max(scores)
+
+
+def test_rounds_fail_on_a_missing_or_garbled_trip_point():
+    tables = trim.checked_tables(trim.nominal_tables())
+    with pytest.raises(trim.TrimError, match="no trip point"):
+        trim.trim_rounds(SPACED, lambda codes, lines, expected: {}, tables)
+    with pytest.raises(trim.TrimError, match="no trip point"):
+        trim.trim_rounds(SPACED, lambda codes, lines, expected: {index: float("nan") for index in lines}, tables)
+    with pytest.raises(trim.TrimError):
+        trim.trim_rounds(SPACED, lambda codes, lines, expected: expected, tables, rounds=0)

@@ -11,6 +11,15 @@ from window_adc import measure, wake
 CASES = Path(__file__).parent / "cases"
 
 
+def state_lines(vdd=1.2, low=None):
+    """The power-down state a wake run prints; low puts the REFUN line's start there."""
+    lines = []
+    for line in wake.LINES:
+        start = low if low is not None and line == "un" else vdd - 0.002
+        lines += [f"pd_ref{line}_start_v = {start:g}", f"pd_ref{line}_release_v = {vdd - 0.003:g}"]
+    return "\n".join(lines) + "\n"
+
+
 def wake_folder(tmp_path, waveforms="wake_waveforms.txt", log="wake_run.log", held_input=True):
     """A run folder from the cases; held_input adds a fixed input, which the fixed-input case lacks."""
     if waveforms and not held_input:
@@ -21,7 +30,7 @@ def wake_folder(tmp_path, waveforms="wake_waveforms.txt", log="wake_run.log", he
                 for index, row in enumerate(words)]
         (tmp_path / "wake.txt").write_text("\n".join(" ".join(row) for row in rows) + "\n")
     if log:
-        shutil.copy(CASES / log, tmp_path / "run.log")
+        (tmp_path / "run.log").write_text((CASES / log).read_text() + state_lines())
     return tmp_path
 
 
@@ -48,7 +57,7 @@ def alternating_folder(tmp_path, settle_even, settle_odd, valid_from, release_ns
     table = np.column_stack([time * 1e-9, clock, pd, inp, 1.2 - inp, *bits, flags])
     names = "time clock pd inp inn nh4 nh3 nh2 nh1 nh0 valid"
     np.savetxt(tmp_path / "wake.txt", table, fmt="%.6g", header=names, comments="")
-    (tmp_path / "run.log").write_text(f"release_ns = {release_ns}\n")
+    (tmp_path / "run.log").write_text(f"release_ns = {release_ns}\n" + state_lines())
     return tmp_path
 
 
@@ -127,3 +136,54 @@ def test_input_pattern():
         wake.input_pattern([1, -1, -1, 1])
     with pytest.raises(measure.MeasureError):
         wake.input_pattern([1])
+
+
+def test_power_down_state_known_answer(tmp_path):
+    (tmp_path / "run.log").write_text(state_lines(1.08))
+    assert wake.power_down_state(tmp_path / "run.log", 1.08) == pytest.approx(1.077)
+
+
+@pytest.mark.parametrize("low", [1.2 - 0.025, 0.0, 0.6])
+def test_line_off_vdd_fails(tmp_path, low):
+    (tmp_path / "run.log").write_text(state_lines(1.2, low))
+    with pytest.raises(measure.MeasureError, match="pd_refun_start_v"):
+        wake.power_down_state(tmp_path / "run.log", 1.2)
+
+
+def test_line_within_the_band_passes(tmp_path):
+    (tmp_path / "run.log").write_text(state_lines(1.2, 1.2 - 0.015))
+    assert wake.power_down_state(tmp_path / "run.log", 1.2) == pytest.approx(1.185)
+
+
+def test_missing_power_down_state_fails(tmp_path):
+    text = "".join(line + "\n" for line in state_lines().splitlines() if "refdn_release" not in line)
+    (tmp_path / "run.log").write_text(text)
+    with pytest.raises(measure.MeasureError):
+        wake.power_down_state(tmp_path / "run.log", 1.2)
+
+
+def test_garbled_power_down_state_fails(tmp_path):
+    (tmp_path / "run.log").write_text(state_lines().replace("pd_refcp_start_v = 1.198", "pd_refcp_start_v = 1.1x8"))
+    with pytest.raises(measure.MeasureError):
+        wake.power_down_state(tmp_path / "run.log", 1.2)
+
+
+def fake_run(tmp_path, monkeypatch, state):
+    """wake.run with a simulator that leaves the case waveforms and a log with the given state."""
+    def simulate(deck, folder, name):
+        wake_folder(Path(folder), log=None)
+        return (CASES / "wake_run.log").read_text() + state
+
+    monkeypatch.setattr(wake.spice, "run", simulate)
+    monkeypatch.setattr(wake.spice, "logic_cosim", lambda folder: "")
+    return wake.run(wake.spice.corner("tt"), "late", tmp_path)
+
+
+def test_wake_run_from_the_power_down_state_known_answer(tmp_path, monkeypatch):
+    wake_time, early, settled = fake_run(tmp_path, monkeypatch, state_lines())[:3]
+    assert wake_time == pytest.approx(99.75, abs=0.01) and early == 1 and settled == [12]
+
+
+def test_wake_run_with_lines_off_vdd_fails(tmp_path, monkeypatch):
+    with pytest.raises(measure.MeasureError, match="pd_refun_start_v"):
+        fake_run(tmp_path, monkeypatch, state_lines(1.2, 0.0))

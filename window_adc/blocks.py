@@ -5,6 +5,7 @@ import collections
 import dataclasses
 import math
 import os
+import resource
 import sys
 from pathlib import Path
 
@@ -264,12 +265,41 @@ def sensitivity_matrix(results, devices, nominal_mv, measured=None):
     return matrix
 
 
-def check_job(corner, index, seed, predicted_mv, folder):
-    """The seed's slice at its own place on REFC, bisected about the model's threshold."""
-    search = thresholds.Search("check", low_mv=predicted_mv - CHECK_WINDOW_MV, high_mv=predicted_mv + CHECK_WINDOW_MV,
-                               steps=CHECK_STEPS)
-    return (corner.name, index, seed, sensitivity_references(corner), "C", [search],
-            str(Path(folder) / f"check_slice{index}"))
+def check_searches(predicted_mv, vdd):
+    """One search a line about the model's threshold there, REFC first, each later one on its own selects.
+
+    The deck starts on REFC (SEL 00), so a search on REFU (SEL 01) or REFD (SEL 10) switches the selects before
+    its bisection and restores them after it.
+    """
+    searches = []
+    for line in LINES:
+        sel1, sel0 = thresholds.SELECTS[line]
+        alters = restore = ""
+        if line != "C":
+            alters = f"alter vsel1 dc = {vdd * sel1:g}\nalter vsel0 dc = {vdd * sel0:g}"
+            restore = "alter vsel1 dc = 0\nalter vsel0 dc = 0"
+        centre = predicted_mv[line]
+        searches.append(thresholds.Search(line, alters, restore, centre - CHECK_WINDOW_MV, centre + CHECK_WINDOW_MV,
+                                          CHECK_STEPS))
+    return searches
+
+
+def check_job(corner, index, seed, references, predicted_mv, folder):
+    """The seed's slice at its own place, on the lines at the given volts, bisected on all three lines in one deck."""
+    if missing := [line for line in BUFFER_LINES if line not in references]:
+        raise BlockError(f"no level for line {', '.join(missing)}")
+    if missing := [line for line in LINES if line not in predicted_mv]:
+        raise BlockError(f"no predicted threshold on REF{', REF'.join(missing)}")
+    return (corner.name, index, seed, {line: float(references[line]) for line in BUFFER_LINES}, "C",
+            check_searches(predicted_mv, corner.vdd), str(Path(folder) / f"check_slice{index}"))
+
+
+def timed(function, *arguments):
+    """A call's result and the CPU seconds of the runs that it started, for a pool's worker."""
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    result = function(*arguments)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return result, (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
 
 
 # reference levels
@@ -350,6 +380,8 @@ def seed_tables(mux, inputs, curves, seed):
     """The trim's tables of one seed: each line's buffer output at every code."""
     tables = {}
     for line in BUFFER_LINES:
+        if line not in mux or (seed, line) not in curves:
+            raise BlockError(f"seed {seed} has no mux level or buffer curve on line {line}")
         tap_volts = np.asarray(mux[line], dtype=float)
         if tap_volts.min() < inputs[0] or tap_volts.max() > inputs[-1]:
             raise BlockError(f"line {line} selects taps outside the buffer sweep")
@@ -507,21 +539,25 @@ def noise_checks(text, devices):
 # development checks
 
 def levels_check(corner, seed, folder, workers):
-    """The fast tables of one seed against the levels run of the trim, in mV."""
+    """The mux run and buffer sweep of one seed against its 32 operating points of the whole chain, in mV."""
     from concurrent.futures import ProcessPoolExecutor
     with ProcessPoolExecutor(max_workers=min(workers, 3)) as pool:
-        mux = pool.submit(run_mux, (corner.name, str(Path(folder) / "mux")))
-        sweep = pool.submit(run_sweep, (corner.name, (seed,), str(Path(folder) / "buffers")))
-        reference = pool.submit(levels.simulate, corner, seed, Path(folder) / "levels")
-        inputs, curves = sweep.result()
-        fast = seed_tables(mux.result(), inputs, curves, seed)
-        slow = reference.result()
+        mux = pool.submit(timed, run_mux, (corner.name, str(Path(folder) / "mux")))
+        sweep = pool.submit(timed, run_sweep, (corner.name, (seed,), str(Path(folder) / "buffers")))
+        reference = pool.submit(timed, levels.operating_points, corner, seed, Path(folder) / "levels")
+        (inputs, curves), sweep_cpu = sweep.result()
+        found, mux_cpu = mux.result()
+        fast = seed_tables(found, inputs, curves, seed)
+        slow, slow_cpu = reference.result()
     worst = 0.0
     for line in BUFFER_LINES:
         difference = 1000 * (fast[line] - slow[line])
         worst = max(worst, float(np.abs(difference).max()))
         print(f"levels_check: line {line}: fast less levels run from {difference.min():+.4f} to {difference.max():+.4f} mV")
     print(f"levels_check_max_mv = {worst:.4f}")
+    print(f"levels_check_mux_cpu_s = {mux_cpu:.1f}")
+    print(f"levels_check_sweep_cpu_s = {sweep_cpu:.1f}")
+    print(f"levels_check_operating_points_cpu_s = {slow_cpu:.1f}")
     return worst
 
 

@@ -1,5 +1,7 @@
 """Reference line levels against ladder code."""
 
+from pathlib import Path
+
 import numpy as np
 
 from . import mismatch, spice
@@ -53,7 +55,26 @@ def levels_deck(corner, seed, buffers=True):
 
 
 def simulate(corner, seed, folder):
-    """Buffer output in volts for each line and code, from one DC run."""
+    """Buffer output in volts for each line and code, from the mux run and one DC sweep of the seed's buffers.
+
+    The tables are also written as level_LINE_CODE figures to levels.log, where the crossings read them.
+    """
+    from . import blocks
+    folder = Path(folder)
+    mux = blocks.run_mux((corner.name, str(folder)))
+    inputs, curves = blocks.run_sweep((corner.name, (seed,), str(folder)))
+    table = blocks.seed_tables(mux, inputs, curves, seed)
+
+    # record the tables before the check, so that a failing line can still be read
+    lines = [f"* reference levels of seed {seed} at {corner.name}, from the mux run and the buffer sweep"]
+    lines += [f"level_{line.lower()}_{code} = {table[line][code]:.9g}" for line in LINES for code in range(CODES)]
+    (folder / "levels.log").write_text("\n".join(lines) + "\n")
+    check(table, corner)
+    return table
+
+
+def operating_points(corner, seed, folder):
+    """The same tables from 32 operating points of the ladder, bias and six buffers together."""
     text = spice.run(levels_deck(corner, seed), folder, "levels")
     names = [f"level_{line.lower()}_{code}" for line in LINES for code in range(CODES)]
     found = spice.values(text, *names)

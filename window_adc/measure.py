@@ -250,9 +250,10 @@ def sample_codes(data, names, times, threshold):
 def ramp_flips(ramp, dout_bits, trips):
     """Flip point minus trip point of every slice whose trip lies more than a step inside the ramp.
 
-    A slice that does not flip on the ramp gets a bound instead, the distance from its trip point to the
-    end of the ramp where it should have flipped, and is marked inexact. Returns (slice, distance, exact)
-    tuples, the largest magnitude and its slice, and the slices left out at the ends.
+    A slice that never flips on the ramp, low at its end or high throughout, counts as missing by the
+    ramp's whole span, with the sign of the side it stays on, and is marked as not flipped. Returns
+    (slice, distance, flipped) tuples, the largest magnitude and its slice, and the slices left out at
+    the ends.
     """
     inputs = numbers(ramp, "ramp", 3)
     trip_values = numbers(trips, "trip points")
@@ -261,6 +262,7 @@ def ramp_flips(ramp, dout_bits, trips):
     if dout_bits is None or len(dout_bits) != trip_values.size:
         raise MeasureError("need one DOUT sequence for each trip point")
     step = float(np.mean(np.diff(inputs)))
+    span = float(inputs[-1] - inputs[0])
     found, skipped = [], []
     for index, (bits, trip) in enumerate(zip(dout_bits, trip_values)):
         if not inputs[0] + step < trip < inputs[-1] - step:
@@ -270,9 +272,9 @@ def ramp_flips(ramp, dout_bits, trips):
         if levels.size != inputs.size or np.any((levels != 0) & (levels != 1)):
             raise MeasureError(f"slice {index} has a garbled DOUT sequence")
         if levels[-1] != 1:
-            found.append((index, float(inputs[-1] - trip), False))
-        elif levels[0] == 1:
-            found.append((index, float(inputs[0] - trip), False))
+            found.append((index, span, False))
+        elif np.all(levels == 1):
+            found.append((index, -span, False))
         else:
             found.append((index, flip_point(inputs, levels) - float(trip), True))
     if not found:

@@ -50,8 +50,9 @@ from . import blocks, mismatch, sine, spice, trim
 
 SLICES = 31
 SEEDS = tuple(range(1, 51))
-CHECK_SEED = 1
-METHODS = ("plain", "inl", "searched")
+CHECK_SEED = 7
+METHODS = trim.METHODS
+DEFAULT_METHOD = trim.DEFAULT_METHOD
 ONE_REFERENCE = "one_reference"
 PASS_DB = 19.0
 LINES = ("C", "U", "D")
@@ -242,7 +243,11 @@ def sine_sndr(thresholds_mv, gains, references_mv, amplitude_mv, centre_mv, nois
 
 
 def evaluate_seed(job):
-    """Thresholds, gains, the three trims and one reference for one seed, each with its SNDR."""
+    """Thresholds, gains, the trims of every method and one reference for one seed, each with its SNDR.
+
+    Each trim runs the same rounds as the transistor flow, with the balance's trip points at a candidate's
+    codes as its bisections.
+    """
     seed, parameters, tables = job
     thresholds = parameters.thresholds(seed)
     gains = gain_ratios(thresholds["C"], thresholds["U"], thresholds["D"], parameters.shift_mv)
@@ -251,14 +256,19 @@ def evaluate_seed(job):
     measuring = {"CP": trim.MEASURED_CODES[0], "CN": trim.MEASURED_CODES[1], **{line: 0 for line in trim.LINES[2:]}}
     measuring_reference = line_references(tables, measuring)["C"]
     measured = thresholds["C"] + gains["C"] * measuring_reference
-    trim_gains = np.where(measured < np.median(measured), gains["U"], gains["D"])
+
+    def bisect(codes, lines, expected):
+        differential = line_references(tables, codes)
+        return {index: float(thresholds["C"][index] + gains[line][index] * differential[line])
+                for index, line in lines.items()}
 
     # trim each way, then the effective thresholds on the chosen lines
     # The sine is centred on the median of the thresholds on REFC, which the trim centres and the fold leaves
     # in place, and which the REFC codes alone set, so it is the same for every method.
     result = {"seed": seed, "sndr_db": {}, "trims": {}}
     for method in METHODS:
-        trimmed = trim.trim(measured, tables, trim_gains, method)
+        rounds = trim.trim_rounds(measured, bisect, tables, method, log=lambda line: None)
+        trimmed = rounds.final
         differential = line_references(tables, trimmed.codes)
         centre = float(np.median(thresholds["C"] + gains["C"] * differential["C"]))
         slice_gains = np.array([gains[select][index] for index, select in enumerate(trimmed.selects)])
@@ -266,7 +276,8 @@ def evaluate_seed(job):
         result["sndr_db"][method] = sine_sndr(thresholds["C"], slice_gains, references, trimmed.sigma_os_mv, centre,
                                               parameters.noise_mv, seed)
         result["trims"][method] = {"codes": trimmed.codes, "selects": "".join(trimmed.selects),
-                                   "shifts_mv": trimmed.shifts_mv, "span_codes": trimmed.span_codes}
+                                   "shifts_mv": trimmed.shifts_mv, "span_codes": trimmed.span_codes,
+                                   "rounds": len(rounds.rounds), "chosen_round": rounds.chosen_round}
 
     # every slice on REFC with the same centring
     result["sigma_os_mv"], result["centre_mv"] = trimmed.sigma_os_mv, centre
@@ -278,14 +289,15 @@ def evaluate_seed(job):
 
 
 def summary(results):
-    """Pass count and median SNDR of each trim, the yield figure and the technique's gain."""
+    """Pass count and median SNDR of each trim, the yield figures of the default trim and the technique's gain."""
     figures = {}
     for method in (*METHODS, ONE_REFERENCE):
         values = np.array([result["sndr_db"][method] for result in results])
         figures[f"sndr_pass_seeds_{method}"] = int((values >= PASS_DB).sum())
         figures[f"sndr_median_db_{method}"] = float(np.median(values))
-    figures["sndr_pass_seeds"] = figures["sndr_pass_seeds_searched"]
-    figures["osdm_gain_db"] = figures["sndr_median_db_searched"] - figures[f"sndr_median_db_{ONE_REFERENCE}"]
+    figures["sndr_pass_seeds"] = figures[f"sndr_pass_seeds_{DEFAULT_METHOD}"]
+    figures["sndr_median_db"] = figures[f"sndr_median_db_{DEFAULT_METHOD}"]
+    figures["osdm_gain_db"] = figures["sndr_median_db"] - figures[f"sndr_median_db_{ONE_REFERENCE}"]
     return figures
 
 
@@ -294,6 +306,62 @@ def threshold_error(predicted_mv, bisected_mv):
     difference = per_slice(predicted_mv, "predicted thresholds") - per_slice(bisected_mv, "bisected thresholds")
     worst = int(np.argmax(np.abs(difference)))
     return float(np.sqrt(np.mean(difference ** 2))), float(abs(difference[worst])), worst
+
+
+def effective_thresholds(parameters, seed, tables, codes, linear=False):
+    """The seed's threshold on each line at the codes, t_C + g_line (R_line - R_0), as the SNDR takes it."""
+    found = parameters.linear_thresholds(seed) if linear else parameters.thresholds(seed)
+    gains = gain_ratios(found["C"], found["U"], found["D"], parameters.shift_mv)
+    differential = line_references(tables, codes)
+    return {line: found["C"] + gains[line] * differential[line] for line in LINES}
+
+
+def check_figures(predicted_mv, bisected_mv):
+    """rms and worst difference over the three lines together, with its slice and line, and each line's own."""
+    if not isinstance(predicted_mv, dict) or not isinstance(bisected_mv, dict):
+        raise ModelError("the check needs thresholds by line")
+    if missing := [line for line in LINES if line not in predicted_mv or line not in bisected_mv]:
+        raise ModelError(f"the check has no thresholds on REF{', REF'.join(missing)}")
+    figures = {}
+    for line in LINES:
+        rms, worst, worst_slice = threshold_error(predicted_mv[line], bisected_mv[line])
+        figures |= {f"rms_{line.lower()}_mv": rms, f"max_{line.lower()}_mv": worst, f"worst_slice_{line.lower()}": worst_slice}
+
+    # every line holds 31 slices, so the whole rms is that of the lines' own
+    worst_line = max(LINES, key=lambda line: figures[f"max_{line.lower()}_mv"])
+    figures["rms_mv"] = float(np.sqrt(np.mean([figures[f"rms_{line.lower()}_mv"] ** 2 for line in LINES])))
+    figures["max_mv"] = figures[f"max_{worst_line.lower()}_mv"]
+    figures["worst_line"] = worst_line
+    figures["worst_slice"] = figures[f"worst_slice_{worst_line.lower()}"]
+    return figures
+
+
+def threshold_check(pool, corner, parameters, tables, results, folder):
+    """The check seed's slices bisected on REFC, REFU and REFD at its default trim, one deck a slice."""
+    method = DEFAULT_METHOD
+    chosen = next((result for result in results if result["seed"] == CHECK_SEED), None)
+    if chosen is None:
+        chosen = evaluate_seed((CHECK_SEED, parameters, tables))
+    if method not in chosen["trims"]:
+        raise ModelError(f"seed {CHECK_SEED} has no {method} trim to check")
+    codes = chosen["trims"][method]["codes"]
+    volts = {line: float(tables[line][codes[line]]) for line in blocks.BUFFER_LINES}
+    predicted = effective_thresholds(parameters, CHECK_SEED, tables, codes)
+    linear = effective_thresholds(parameters, CHECK_SEED, tables, codes, linear=True)
+    differential = line_references(tables, codes)
+    print(f"model: checking seed {CHECK_SEED} at its {method} trim, REFC {differential['C']:+.2f} mV, "
+          f"REFU {differential['U']:+.2f} mV, REFD {differential['D']:+.2f} mV", flush=True)
+
+    # one deck a slice, its three lines in turn
+    started = time.time()
+    jobs = [blocks.check_job(corner, index, CHECK_SEED, volts, {line: predicted[line][index] for line in LINES}, folder)
+            for index in range(SLICES)]
+    runs = [pool.submit(blocks.timed, blocks.run_searches, job) for job in jobs]
+    found = [run.result() for run in runs]
+    bisected = {line: np.array([trips[line] for trips, _ in found]) for line in LINES}
+    return {"seed": CHECK_SEED, "method": method, "codes": dict(codes), "volts": volts, "model_mv": predicted,
+            "linear_mv": linear, "bisected_mv": bisected, "cpu_s": sum(cpu for _, cpu in found),
+            "wall_s": time.time() - started}
 
 
 def characterise(corner, folder, seeds, workers):
@@ -311,7 +379,8 @@ def characterise(corner, folder, seeds, workers):
         # nominal trip points, levels and noise
         nominal_runs = {line: pool.submit(blocks.run_searches, blocks.nominal_job(corner, line, folder)) for line in LINES}
         mux_run = pool.submit(blocks.run_mux, (corner.name, str(folder / "mux")))
-        sweep_runs = [pool.submit(blocks.run_sweep, job) for job in blocks.sweep_jobs(corner, seeds, folder)]
+        swept = sorted({*seeds, CHECK_SEED})
+        sweep_runs = [pool.submit(blocks.run_sweep, job) for job in blocks.sweep_jobs(corner, swept, folder)]
         noise_run = pool.submit(blocks.run_noise, (corner.name, extracted, pairs, pair_device,
                                                    sine.SAMPLE_RATE / sine.SAMPLES, str(folder / "noise")))
 
@@ -331,16 +400,6 @@ def characterise(corner, folder, seeds, workers):
                           blocks.sensitivity_jobs(corner, line, devices, nominal[line], folder, expected,
                                                   measured=measured[line])] for line in "UD"}
 
-        # the check seed bisected about its model thresholds on REFC
-        noise = noise_run.result()
-        draws = seed_draws(CHECK_SEED, devices)
-        paths = [entry.path for entry in devices]
-        predicted = Balance(nominal["C"], 0.0, sensitivity["C"], steps, paths, noise["gate_mv"],
-                            noise["current"]).thresholds(draws)
-        linear = line_thresholds(nominal["C"], sensitivity["C"], draws)
-        checks = [pool.submit(blocks.run_searches, blocks.check_job(corner, index, CHECK_SEED, predicted[index], folder))
-                  for index in range(SLICES)]
-
         # small comparator devices keep their REFC sensitivity
         for line in "UD":
             sensitivity[line] = blocks.sensitivity_matrix([run.result() for run in shifted[line]], devices, nominal[line],
@@ -348,7 +407,6 @@ def characterise(corner, folder, seeds, workers):
             kept = [number for number in blocks.line_devices(devices, line) if number not in measured[line]]
             sensitivity[line][kept] = sensitivity["C"][kept]
         print(f"model: sensitivities on REFU and REFD done, {len(measured['U'])} devices bisected on each", flush=True)
-        bisected = np.array([run.result()["check"] for run in checks])
 
         # tables of every seed
         mux = mux_run.result()
@@ -356,48 +414,59 @@ def characterise(corner, folder, seeds, workers):
         for run in sweep_runs:
             inputs, found = run.result()
             curves |= found
-        tables = {seed: blocks.seed_tables(mux, inputs, curves, seed) for seed in seeds}
+        tables = {seed: blocks.seed_tables(mux, inputs, curves, seed) for seed in swept}
 
         # every seed's trims and SNDR
+        noise = noise_run.result()
         parameters = Parameters(corner.name, source, devices, nominal, sensitivity, blocks.SHIFT_MV, noise["noise_mv"],
                                 noise["gate_mv"], noise["current"])
         results = []
         for result in pool.map(evaluate_seed, [(seed, parameters, tables[seed]) for seed in seeds]):
             sndr = result["sndr_db"]
             print(f"model: seed {result['seed']:2d}: sigma_OS {result['sigma_os_mv']:5.2f} mV, SNDR plain {sndr['plain']:5.2f}, "
-                  f"inl {sndr['inl']:5.2f}, searched {sndr['searched']:5.2f}, one reference {sndr[ONE_REFERENCE]:5.2f} dB",
+                  f"searched {sndr['searched']:5.2f}, line {sndr['line']:5.2f}, one reference {sndr[ONE_REFERENCE]:5.2f} dB",
                   flush=True)
             results.append(result)
-    check = {"model_mv": predicted, "linear_mv": linear, "bisected_mv": bisected}
+
+        # the sign-off seed on its three lines at its own trim
+        check = threshold_check(pool, corner, parameters, tables[CHECK_SEED], results, folder)
     return parameters, noise, check, results
 
 
 def report(corner, parameters, noise, check, results, seeds):
     """The bench's figures, printed, and its record."""
     predicted, linear, bisected = check["model_mv"], check["linear_mv"], check["bisected_mv"]
-    rms, worst, worst_slice = threshold_error(predicted, bisected)
-    linear_rms, linear_worst, _ = threshold_error(linear, bisected)
+    errors = check_figures(predicted, bisected)
+    linear_errors = check_figures(linear, bisected)
     figures = summary(results)
     print(f"model: blocks simulated at {corner.name} on the {parameters.source}")
-    print(f"model: threshold check, seed {CHECK_SEED} on REFC, bisected against the balance and the first-order sum:")
+    print(f"model: threshold check, seed {CHECK_SEED} at its {check['method']} trim, bisected against the balance "
+          "and the first-order sum, in mV:")
     for index in range(SLICES):
-        print(f"  slice {index:2d}: bisected {bisected[index]:+8.3f} mV, balance {predicted[index] - bisected[index]:+7.3f} mV "
-              f"off, first-order sum {linear[index] - bisected[index]:+7.3f} mV off")
+        print(f"  slice {index:2d}: " + ", ".join(
+            f"REF{line} {bisected[line][index]:+8.3f} balance {predicted[line][index] - bisected[line][index]:+7.3f} "
+            f"sum {linear[line][index] - bisected[line][index]:+7.3f}" for line in LINES))
+    print(f"model: worst difference {errors['max_mv']:.3f} mV, slice {errors['worst_slice']} on REF{errors['worst_line']}")
     print("model: the noise is an estimate from .noise of the comparator at its integration operating point, "
           "integrated over the integrator's sinc response; ngspice has no periodic noise analysis")
     print(f"integration_ns = {noise['integration_ns']:.4f}")
     print(f"noise_mv = {parameters.noise_mv:.4f}")
-    print(f"threshold_rms_mv = {rms:.4f}")
-    print(f"threshold_max_mv = {worst:.4f}")
-    print(f"threshold_worst_slice = {worst_slice}")
-    print(f"linear_rms_mv = {linear_rms:.4f}")
-    print(f"linear_max_mv = {linear_worst:.4f}")
+    print(f"model_threshold_rms_mv = {errors['rms_mv']:.4f}")
+    print(f"model_threshold_max_mv = {errors['max_mv']:.4f}")
+    print(f"model_threshold_worst_slice = {errors['worst_slice']}")
+    for line in LINES:
+        print(f"model_threshold_rms_{line.lower()}_mv = {errors[f'rms_{line.lower()}_mv']:.4f}")
+    print(f"linear_threshold_rms_mv = {linear_errors['rms_mv']:.4f}")
+    print(f"linear_threshold_max_mv = {linear_errors['max_mv']:.4f}")
+    print(f"check_cpu_s = {check['cpu_s']:.1f}")
+    print(f"check_wall_s = {check['wall_s']:.1f}")
     for line in LINES:
         print(f"nominal_trip_{line.lower()}_mv = {parameters.nominal_mv[line]:.4f}")
     for method in (*METHODS, ONE_REFERENCE):
         print(f"sndr_pass_seeds_{method} = {figures[f'sndr_pass_seeds_{method}']}")
         print(f"sndr_median_db_{method} = {figures[f'sndr_median_db_{method}']:.3f}")
     print(f"sndr_pass_seeds = {figures['sndr_pass_seeds']}")
+    print(f"sndr_median_db = {figures['sndr_median_db']:.3f}")
     print(f"osdm_gain_db = {figures['osdm_gain_db']:.3f}")
 
     record = {"corner": corner.name, "source": f"model, blocks from the {parameters.source}", "seeds": list(seeds),
@@ -405,9 +474,15 @@ def report(corner, parameters, noise, check, results, seeds):
               "sigma_os_mv": [result["sigma_os_mv"] for result in results],
               "sndr_db": {method: [result["sndr_db"][method] for result in results] for method in (*METHODS, ONE_REFERENCE)},
               "figures": figures,
-              "threshold_check": {"seed": CHECK_SEED, "bisected_mv": bisected.tolist(), "model_mv": predicted.tolist(),
-                                  "linear_mv": linear.tolist(), "rms_mv": rms, "max_mv": worst, "worst_slice": worst_slice,
-                                  "linear_rms_mv": linear_rms, "linear_max_mv": linear_worst},
+              "threshold_check": {"seed": CHECK_SEED, "method": check["method"],
+                                  "codes": {line: int(code) for line, code in check["codes"].items()},
+                                  "volts": check["volts"],
+                                  "bisected_mv": {line: bisected[line].tolist() for line in LINES},
+                                  "model_mv": {line: predicted[line].tolist() for line in LINES},
+                                  "linear_mv": {line: linear[line].tolist() for line in LINES},
+                                  **errors, "linear_rms_mv": linear_errors["rms_mv"],
+                                  "linear_max_mv": linear_errors["max_mv"], "cpu_s": check["cpu_s"],
+                                  "wall_s": check["wall_s"]},
               "nominal_mv": parameters.nominal_mv, "shift_mv": parameters.shift_mv,
               "devices": [entry.path for entry in parameters.devices],
               "sensitivity_mv_per_unit": {line: parameters.sensitivity[line].tolist() for line in LINES},

@@ -25,7 +25,8 @@ WIDTH_IN = 6.0
 DPI = 100
 # PD is held at the supply until its release, so its level then gives the supply of the run
 SUPPLY_RANGE = (1.0, 1.4)
-SERIES = {"searched": "searched trim", "plain": "plain trim", "inl": "inl trim", "one_reference": "one reference"}
+SERIES = {"line": "line-choice trim", "searched": "fold, searched shifts", "plain": "plain fold",
+          "one_reference": "one reference"}
 
 
 class PlotError(ValueError):
@@ -90,7 +91,7 @@ def read_model(path):
     sndr = data.get("sndr_db")
     if not isinstance(sndr, dict):
         raise PlotError(f"{path}: no sndr_db")
-    missing = [key for key in ("searched", "one_reference") if key not in sndr]
+    missing = [key for key in ("line", "one_reference") if key not in sndr]
     if missing:
         raise PlotError(f"{path}: sndr_db has no {', '.join(missing)}")
     unknown = sorted(set(sndr) - set(SERIES))
@@ -188,7 +189,7 @@ def plot_wake(runs, path):
 def plot_sndr(model, path):
     fig, axes = figure(1)
     axis = axes[0, 0]
-    markers = {"searched": "o", "plain": "s", "inl": "^", "one_reference": "x"}
+    markers = {"line": "o", "searched": "D", "plain": "s", "one_reference": "x"}
     for key, values in model["series"].items():
         axis.plot(model["seeds"], values, linestyle="none", marker=markers[key], markersize=4, label=SERIES[key])
     axis.axhline(SNDR_LIMIT_DB, color="tab:red", linestyle="--", label=f"limit {SNDR_LIMIT_DB} dB")

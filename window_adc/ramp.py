@@ -11,14 +11,14 @@ from pathlib import Path
 
 import numpy as np
 
-from . import measure, mismatch, model, spice
+from . import measure, mismatch, model, spice, thresholds, trim
 from .trim_flow import trim_flow
 
 SLICES = 31
 CYCLES = 40
 LEAD_CYCLES = 3
 LATENCY_CYCLES = 2
-SEGMENTS = 2
+SEGMENTS = 1
 VALID_DUE = 5
 PERIOD = 20e-9
 FIRST_EDGE = 10e-9
@@ -48,7 +48,7 @@ def segment_inputs(steps, first, stop, lead=LEAD_CYCLES):
     return np.asarray(steps)[np.clip(indices, 0, len(steps) - 1)]
 
 
-def ramp_deck(corner, seed, result, folder, reltol=1e-3, first=0, stop=CYCLES, lead=LEAD_CYCLES):
+def ramp_deck(corner, seed, result, folder, reltol=1e-3, first=0, stop=CYCLES, lead=LEAD_CYCLES, source_ohms=None):
     """The trimmed macro with the logic co-simulated, on cycles first..stop-1 of the staircase."""
     vdd, vcm = corner.vdd, corner.param("vcm")
     final = result["final"]
@@ -75,7 +75,8 @@ def ramp_deck(corner, seed, result, folder, reltol=1e-3, first=0, stop=CYCLES, l
               f"vclock clock_source 0 pulse(0 {vdd:g} {FIRST_EDGE * 1e9:g}n 60p 60p 9.94n 20n)",
               "rclock clock_source clock 50"]
 
-    # input staircase, each step made in the middle of the low phase
+    # input staircase through the source impedance, each step made in the middle of the low phase
+    ohms_p, ohms_n = source_ohms or (thresholds.DRIVER_OHMS, thresholds.DRIVER_OHMS)
     points_p, points_n = [f"0 {vcm + inputs[0] / 2000:.6f}"], [f"0 {vcm - inputs[0] / 2000:.6f}"]
     for cycle in range(1, len(inputs)):
         edge = FIRST_EDGE + cycle * PERIOD - PERIOD / 4
@@ -83,7 +84,7 @@ def ramp_deck(corner, seed, result, folder, reltol=1e-3, first=0, stop=CYCLES, l
             points.append(f"{(edge - 0.5e-9) * 1e9:.3f}n {vcm + sign * inputs[cycle - 1] / 2000:.6f}")
             points.append(f"{(edge + 0.5e-9) * 1e9:.3f}n {vcm + sign * inputs[cycle] / 2000:.6f}")
     lines += [f"vinp inp_source 0 pwl({' '.join(points_p)})", f"vinn inn_source 0 pwl({' '.join(points_n)})",
-              "rinp inp_source inp 100", "rinn inn_source inn 100"]
+              f"rinp inp_source inp {ohms_p:g}", f"rinn inn_source inn {ohms_n:g}"]
 
     # macro and logic
     # The analog part starts from its settled operating point, as if woken long before, so only the logic
@@ -105,7 +106,7 @@ def ramp_deck(corner, seed, result, folder, reltol=1e-3, first=0, stop=CYCLES, l
     # the sparse solver took more than five times as long.
     lines += [f".option reltol={reltol:g} klu"]
     lines += [".save " + " ".join(saved) + " i(vdda)", ".control", mismatch.alter_lines(seed, prefixes).rstrip(),
-              f"tran 0.2n {stop_time * 1e9:.1f}n",
+              f"tran {spice.MACRO_STEP_NS:g}n {stop_time * 1e9:.1f}n",
               f"meas tran iavdd avg i(vdda) from={window[0] * 1e9:.1f}n to={window[1] * 1e9:.1f}n",
               "set wr_singlescale", "set wr_vecnames",
               "wrdata ramp.txt " + " ".join(saved),
@@ -115,20 +116,20 @@ def ramp_deck(corner, seed, result, folder, reltol=1e-3, first=0, stop=CYCLES, l
 
 def run_segment(job):
     """One segment of the ramp in its own folder and ngspice run."""
-    corner_name, seed, result, folder, reltol, first, stop, lead = job
+    corner_name, seed, result, folder, reltol, first, stop, lead, source_ohms = job
     corner = spice.corner(corner_name)
     folder = Path(folder)
-    deck, inputs = ramp_deck(corner, seed, result, folder, reltol, first, stop, lead)
+    deck, inputs = ramp_deck(corner, seed, result, folder, reltol, first, stop, lead, source_ohms)
     started = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     text = spice.run(deck, folder, "ramp")
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - started
     return ramp_samples(corner, folder, inputs, text, cpu, lead, stop - first)
 
 
-def run_ramp(corner, seed, result, folder, reltol=1e-3, count=SEGMENTS, lead=LEAD_CYCLES):
+def run_ramp(corner, seed, result, folder, reltol=1e-3, count=SEGMENTS, lead=LEAD_CYCLES, source_ohms=None):
     """The whole ramp, run in segments side by side and joined."""
     folder = Path(folder)
-    jobs = [(corner.name, seed, result, str(folder / f"segment{first:02d}"), reltol, first, stop, lead)
+    jobs = [(corner.name, seed, result, str(folder / f"segment{first:02d}"), reltol, first, stop, lead, source_ohms)
             for first, stop in segments(count)]
     with ProcessPoolExecutor(max_workers=len(jobs)) as pool:
         parts = list(pool.map(run_segment, jobs))
@@ -196,11 +197,19 @@ def model_codes(result, inputs_mv):
     """The noiseless model's n_H on the ramp, from the centre trip points, the levels and the measured gains.
 
     A slice left on REFC takes a gain ratio of 1, as the trim does, because the centring moves REFC by a few
-    millivolts only.
+    millivolts only. The gains come by line ("U" and "D", each by slice), or by slice alone from an older
+    trim.
     """
     gains = np.ones(SLICES)
-    for index, gain in result["gains"].items():
-        gains[int(index)] = gain
+    recorded = result["gains"]
+    selects = result["final"]["selects"]
+    for index, select in enumerate(selects):
+        if select == "C":
+            continue
+        by_line = recorded.get(select) if isinstance(recorded.get(select), dict) else recorded
+        if str(index) not in by_line:
+            raise measure.MeasureError(f"slice {index} on REF{select} has no measured gain ratio")
+        gains[index] = float(by_line[str(index)])
     return model.n_h(np.asarray(inputs_mv, dtype=float), np.asarray(result["centre_mv"], dtype=float), gains,
                      line_references(result), noise_mv=0.0)
 
@@ -217,11 +226,13 @@ def main(argv=None):
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
     parser.add_argument("--seed", type=int, default=7)
     parser.add_argument("--workers", type=int)
-    parser.add_argument("--method", default="searched", choices=("searched", "plain"))
+    parser.add_argument("--method", default=trim.DEFAULT_METHOD, choices=trim.METHODS)
     parser.add_argument("--out")
     parser.add_argument("--trim", help="a trim.json to reuse, in place of a fresh trim")
     parser.add_argument("--reltol", type=float, default=1e-3, help="relative tolerance of the macro run")
     parser.add_argument("--segments", type=int, default=SEGMENTS, help="macro runs side by side")
+    parser.add_argument("--source-ohms", type=float, nargs=2, metavar=("P", "N"),
+                        help="source impedances of VINP and VINN, if not the threshold bench's")
     args = parser.parse_args(argv)
     corner = spice.corner(args.corner)
     folder = Path(args.out or os.environ.get("SIGNOFF_DIR") or spice.ROOT / "build" / "ramp" / f"{corner.process}_seed{args.seed}")
@@ -232,18 +243,27 @@ def main(argv=None):
         result = json.loads(Path(args.trim).read_text())
         if result["corner"] != corner.name or result["seed"] != args.seed:
             raise SystemExit(f"ramp: {args.trim} is for {result['corner']}, seed {result['seed']}")
+        for entry in result.get("rounds", []):
+            print(f"ramp: trim round {entry['round']}: selects {entry['selects']}, measured SNDR {entry['sndr_db']:.2f} dB, "
+                  f"span {entry['span_codes']}", flush=True)
+        for line, gains in result["gains"].items():
+            for index, gain in gains.items() if isinstance(gains, dict) else []:
+                print(f"gain_ratio_slice{index} = {gain:.4f}  (REF{line})", flush=True)
     else:
         result = trim_flow(corner, args.seed, folder / "trim", args.workers, args.method)
 
     print("ramp: whole macro on the trimmed ramp", flush=True)
-    ramp = run_ramp(corner, args.seed, result, folder / "macro", args.reltol, args.segments)
+    ohms_p, ohms_n = args.source_ohms or (thresholds.DRIVER_OHMS, thresholds.DRIVER_OHMS)
+    print(f"ramp: inputs driven through {ohms_p:g} Ohm (VINP) and {ohms_n:g} Ohm (VINN)", flush=True)
+    ramp = run_ramp(corner, args.seed, result, folder / "macro", args.reltol, args.segments, source_ohms=(ohms_p, ohms_n))
 
     # compare each slice's flip on the ramp with its own trip point
     # Slices whose trip point lies within a step of the ramp's ends need not flip on it and are left out.
     flips, worst, worst_index, skipped = measure.ramp_flips(ramp["inputs_mv"], ramp["bits"].astype(int),
                                                             result["trimmed_mv"])
-    for index, distance, exact in flips:
-        print(f"flip_distance_slice{index}_mv = {distance:.3f}" + ("" if exact else "  (no flip on the ramp, a bound)"))
+    for index, distance, flipped in flips:
+        print(f"flip_distance_slice{index}_mv = {distance:.3f}"
+              + ("" if flipped else "  (never flipped on the ramp, counted as the ramp's whole span)"))
     print(f"ramp: slices left out at the ends of the ramp: {' '.join(map(str, skipped)) or 'none'}")
     print(f"n_h: {' '.join(str(code) for code in ramp['n_h'])}")
     print(f"sigma_os_mv = {result['final']['sigma_os_mv']:.3f}")

@@ -13,10 +13,15 @@ SLICE = ["slice", "comparator", "selector", "sr_latch"]
 BLOCKS = ["bias", "ladder", "tg_mux2", "refbuf", "clock_driver", *SLICE]
 MODELS = "ihp-sg13g2/libs.tech/ngspice/models"
 OPTIONS = ".option method=gear reltol=1e-4"
+# largest step of the macro decks
+MACRO_STEP_NS = 0.2
 
 ERROR = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|Timestep too small|"
                    r"no such command|is not a valid .* line, ignored|^Undefined parameter|Unable to open input file|"
                    r"^Too (few|many) parameters for subcircuit|failed!", re.M)
+# ngspice's words when its operating point gives up and falls back to a transient one, which drops .ic
+FALLBACK = re.compile(r"Transient op (started|finished)|Transient operation point", re.I)
+INITIAL_CONDITION = re.compile(r"^\s*\.ic\b", re.I | re.M)
 VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+)(?:\s|$)", re.M)
 
 
@@ -134,6 +139,15 @@ def environment():
     return dict(os.environ, SPICE_USERINIT_DIR=str(folder), PDK="ihp-sg13g2", OPENBLAS_NUM_THREADS="1")
 
 
+def check_fallback(deck, *logs):
+    """Fail a deck that sets its state by .ic when its log shows the transient operating point."""
+    if not INITIAL_CONDITION.search(deck):
+        return
+    for text in logs:
+        if found := [line.strip() for line in text.splitlines() if FALLBACK.search(line)]:
+            raise SpiceError(f"the operating point fell back to a transient one, which drops .ic ({found[0]})")
+
+
 def run(deck, folder, name="run"):
     """Run one deck in its own folder and return its log; any ngspice error raises."""
     folder = Path(folder)
@@ -144,10 +158,14 @@ def run(deck, folder, name="run"):
     # Keep stderr apart, because its notes would otherwise split the figures echoed on stdout.
     with open(log, "w") as out, open(notes, "w") as err:
         done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=out, stderr=err, env=environment())
-    text = log.read_text(errors="replace")
-    for source in (text, notes.read_text(errors="replace")):
+    text, note_text = log.read_text(errors="replace"), notes.read_text(errors="replace")
+    for source in (text, note_text):
         if problems := [line.strip() for line in source.splitlines() if ERROR.search(line)]:
             raise SpiceError(f"{log}: {problems[0]}")
+    try:
+        check_fallback(deck, text, note_text)
+    except SpiceError as error:
+        raise SpiceError(f"{log}: {error}") from None
     if done.returncode:
         raise SpiceError(f"{log}: ngspice exited with {done.returncode}")
     return text

@@ -21,13 +21,21 @@ STEPS = 12
 NEAR_MV = 16.0
 NEAR_STEPS = 9
 EDGE_MV = 0.5
+# Judge the first decision, 8.5 ns after the clock edge. A decision before it at the same input moved the
+# trip point by at most one step of a near search (0.0625 mV, six slices on the three lines at ss), and
+# leaving it out takes each step from 34 to 10 ns.
+EDGE_NS = 1.0
+DECIDED_NS = 9.5
+STOP_NS = 10.0
 CORE = spice.ROOT / "spice" / "adc_core.spice"
 SLICE_PORTS = ("CLK", "INP", "INN", "REFCP", "REFCN", "REFUP", "REFUN", "REFDP", "REFDN", "SEL1", "SEL0", "DOUT",
                "VDD", "VSS")
 PASSIVES = ("rppd", "cap_cmim")
 SUPPLIES = {"VDDA", "VSSA"}
 NUMBER = re.compile(r"^[-+.\d]")
-DRIVER_OHMS = 100.0
+# Drive each input line through the largest source impedance that the datasheet allows, because the
+# comparators sample the lines directly and a stiffer source would hide their kickback and settling.
+DRIVER_OHMS = 600.0
 
 # Closed-loop output impedance of refbuf as (r0 + L) in parallel with r_high and (r_c + c_out), fitted to its
 # AC output impedance from 1 to 500 MHz (benches/kick_zout.sp compares the two).
@@ -206,14 +214,14 @@ def network_lines(corner, index, references, text):
 
 
 def bisection_lines(vcm, vdd, low_mv, high_mv, steps):
-    """Control lines that bisect the differential input over two clock cycles, judging the second decision."""
+    """Control lines that bisect the differential input, judging the first decision after the operating point."""
     return [f"let lo = {low_mv / 1000:g}", f"let hi = {high_mv / 1000:g}", "let step = 0",
             f"while step < {steps}",
             "  let mid = (lo + hi) / 2",
             f"  let vp = {vcm:g} + mid / 2", f"  let vn = {vcm:g} - mid / 2",
             "  alter vinp dc = vp", "  alter vinn dc = vn",
-            "  tran 0.1n 34n",
-            "  meas tran decided find v(dout) at=33.5n",
+            f"  tran 0.1n {STOP_NS:g}n",
+            f"  meas tran decided find v(dout) at={DECIDED_NS:g}n",
             f"  if decided > {vdd / 2:g}", "    let hi = mid", "  else", "    let lo = mid", "  end",
             "  let step = step + 1", "end",
             "let trip = (lo + hi) / 2 * 1000"]
@@ -231,7 +239,7 @@ def trip_deck(corner, index, seed, references, line="C", core=CORE, searches=Non
     lines = [f"* slice {index} trip search", spice.header(corner), spice.cells(corner, extra=(), blocks=spice.SLICE)]
 
     # supplies and clock
-    lines += [f"vdd vdd 0 {vdd:g}", f"vclock clock_source 0 pulse(0 {vdd:g} 5n 60p 60p 9.94n 20n)",
+    lines += [f"vdd vdd 0 {vdd:g}", f"vclock clock_source 0 pulse(0 {vdd:g} {EDGE_NS:g}n 60p 60p 9.94n 20n)",
               "rclock clock_source clock 100", "cclock clock 0 5f"]
 
     # Build the lines as the macro has them. The other slices load them but do not kick them, which the
@@ -256,7 +264,7 @@ def trip_deck(corner, index, seed, references, line="C", core=CORE, searches=Non
     if seed is not None:
         lines.append(mismatch.alter_lines(seed, {"xslice": f"slice{index}"}).rstrip())
 
-    # bisect over two clock cycles, judging the second decision
+    # bisect on the first decision
     if searches is None:
         lines += bisection_lines(vcm, vdd, -SEARCH_MV, SEARCH_MV, STEPS)
         lines += ["echo trip_mv = $&trip", ".endc", ".end"]

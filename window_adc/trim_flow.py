@@ -5,7 +5,7 @@ import json
 import sys
 from pathlib import Path
 
-from . import levels, measure, spice, thresholds, trim
+from . import levels, spice, thresholds, trim
 
 SLICES = 31
 LINES = ("CP", "CN", "UP", "UN", "DP", "DN")
@@ -16,8 +16,8 @@ def references(tables, codes):
     return {line: float(tables[line][codes[line]]) for line in LINES}
 
 
-def trim_flow(corner, seed, folder, workers=None, method="searched"):
-    """Levels, centre thresholds, first trim, moved slices bisected again, final trim, final thresholds."""
+def trim_flow(corner, seed, folder, workers=None, method=trim.DEFAULT_METHOD):
+    """Levels, centre thresholds, the trim's rounds on bisected moved slices, final thresholds."""
     folder = Path(folder)
     print(f"trim: reference levels at {corner.name}", flush=True)
     tables = levels.simulate(corner, seed, folder / "levels")
@@ -27,49 +27,57 @@ def trim_flow(corner, seed, folder, workers=None, method="searched"):
     print("trim: trip points on REFC (codes 16/16)", flush=True)
     centre = thresholds.search(corner, seed, folder / "centre", references(tables, start_codes), workers=workers)
     centre_list = [centre[index] for index in range(SLICES)]
-    first = trim.trim(centre_list, tables, method=method)
-    print(f"trim: first pass sigma_OS {first.sigma_os_mv:.2f} mV, shifts U {first.shifts_mv['U']:+.1f} D "
-          f"{first.shifts_mv['D']:+.1f} mV, INL {first.inl_lsb:.3f} LSB", flush=True)
 
-    # bisect the moved slices on their own lines
-    moved_lines = {index: select for index, select in enumerate(first.selects) if select != "C"}
-    print(f"trim: bisecting {len(moved_lines)} moved slices on their lines", flush=True)
-    moved = thresholds.search(corner, seed, folder / "moved", references(tables, first.codes), lines=moved_lines,
-                              workers=workers)
-    measured_reference = 1000 * (tables["CP"][16] - tables["CN"][16])
-    shifts = {}
-    for index, select in moved_lines.items():
-        line = {"U": ("UP", "UN"), "D": ("DP", "DN")}[select]
-        shifts[index] = 1000 * (tables[line[0]][first.codes[line[0]]] - tables[line[1]][first.codes[line[1]]]) - measured_reference
-    gains = measure.gain_ratios(moved, centre, shifts)
-    for index in sorted(gains):
-        print(f"gain_ratio_slice{index} = {gains[index]:.4f}", flush=True)
+    # bisect each candidate's moved slices on their own lines at its codes
+    rounds_done = []
 
-    # choose the codes once more with the measured gains
-    final = trim.trim(centre_list, tables, gains=gains, method=method)
-    print(f"trim: final sigma_OS {final.sigma_os_mv:.2f} mV, codes {final.codes}, INL {final.inl_lsb:.3f} LSB, "
-          f"span {final.span_codes}", flush=True)
+    def bisect(codes, lines, expected):
+        rounds_done.append(len(lines))
+        print(f"trim: round {len(rounds_done)}, bisecting slices {' '.join(f'{index}{line}' for index, line in sorted(lines.items()))} "
+              f"at codes {codes}", flush=True)
+        return thresholds.search(corner, seed, folder / f"round{len(rounds_done)}", references(tables, codes), lines=lines,
+                                 workers=workers, expected=expected)
 
-    # bisect every slice as trimmed
-    print("trim: trip points of every slice as trimmed", flush=True)
+    rounds = trim.trim_rounds(centre_list, bisect, tables, method)
+    final = rounds.final
+    moved = {index: select for index, select in enumerate(final.selects) if select != "C"}
+    print(f"trim: {len(moved)} moved slices: " + " ".join(f"{index}{select}" for index, select in sorted(moved.items())),
+          flush=True)
+    for line, gains in rounds.gains.items():
+        for index in sorted(gains):
+            print(f"gain_ratio_slice{index} = {gains[index]:.4f}  (REF{line})", flush=True)
+    print(f"trim: final sigma_OS {final.sigma_os_mv:.2f} mV, codes {final.codes}, SNDR {final.sndr_db:.2f} dB, "
+          f"INL {final.inl_lsb:.3f} LSB, span {final.span_codes}, median {final.trimmed_median_mv - final.median_mv:+.2f} mV "
+          f"from the centre", flush=True)
+    if final.span_short:
+        print(f"trim: no candidate reaches {trim.MIN_SPAN} codes, the widest span found ({final.span_codes}) is kept",
+              flush=True)
+
+    # bisect the slices left on REFC at the final codes; the moved ones were bisected there already
+    print("trim: trip points of the slices on REFC as trimmed", flush=True)
     # The trim's own thresholds at the final codes lie within a few millivolts of the bisected ones.
-    trimmed = thresholds.search(corner, seed, folder / "trimmed", references(tables, final.codes),
-                                lines=dict(enumerate(final.selects)), workers=workers,
-                                expected=dict(enumerate(final.thresholds_mv)))
+    stay = {index: "C" for index in range(SLICES) if index not in moved}
+    found = thresholds.search(corner, seed, folder / "trimmed", references(tables, final.codes), lines=stay,
+                              workers=workers, expected={index: final.thresholds_mv[index] for index in stay})
+    for index in moved:
+        found[index] = final.thresholds_mv[index]
     result = {"corner": corner.name, "seed": seed, "source": "schematic", "method": method,
               "tables_v": {line: list(map(float, values)) for line, values in tables.items()},
-              "centre_mv": centre_list, "first": first.as_dict(), "gains": {str(k): v for k, v in gains.items()},
-              "final": final.as_dict(), "trimmed_mv": [trimmed[index] for index in range(SLICES)]}
+              "centre_mv": centre_list, "rounds": list(rounds.rounds), "chosen_round": rounds.chosen_round,
+              "bisections": list(rounds.bisections),
+              "gains": {line: {str(index): float(gain) for index, gain in gains.items()} for line, gains in rounds.gains.items()},
+              "final": final.as_dict(), "trimmed_mv": [found[index] for index in range(SLICES)]}
+    folder.mkdir(parents=True, exist_ok=True)
     (folder / "trim.json").write_text(json.dumps(result, indent=1) + "\n")
     return result
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Bisect, trim, bisect the moved slices and trim again")
+    parser = argparse.ArgumentParser(description="Bisect, trim, bisect the moved slices in rounds, bisect as trimmed")
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--seed", type=int, default=7)
     parser.add_argument("--workers", type=int)
-    parser.add_argument("--method", default="searched", choices=trim.METHODS)
+    parser.add_argument("--method", default=trim.DEFAULT_METHOD, choices=trim.METHODS)
     parser.add_argument("--out")
     args = parser.parse_args(argv)
     corner = spice.corner(args.corner)

@@ -10,13 +10,17 @@ import numpy as np
 from . import measure, mismatch, spice
 
 SEED = 7
-STOP_NS = 357
+# Stop six samples after a wake at the 200 ns limit, because the settled codes come from the last six.
+STOP_NS = 337
 MACRO = spice.ROOT / "benches" / "wake_macro.inc"
 # PD release against the rising edge at 30 ns: late just after it, so the synchroniser sees it a cycle
 # later, early just before it, where VALID comes soonest after the release
 RELEASE_NS = {"late": 30.2, "early": 29.8}
 
 BITS = ["nh4", "nh3", "nh2", "nh1", "nh0"]
+LINES = ("cp", "cn", "up", "un", "dp", "dn")
+# Each line's far end must sit this close to VDD at the start and just before the release.
+PD_LINE_MV = 20.0
 # samples a level that give its settled code: three of each level of an alternating input, five of a fixed one
 TAIL = {1: measure.SETTLE_TAIL, 2: 3}
 
@@ -40,6 +44,17 @@ def input_pattern(signs):
     if np.all(signs[1:] == -signs[:-1]):
         return 2
     raise measure.MeasureError("the input neither holds nor alternates from one conversion to the next")
+
+
+def power_down_state(log, vdd):
+    """The lowest line voltage in V at the start and just before the release; a line off VDD fails."""
+    names = [f"pd_ref{line}_{moment}_v" for line in LINES for moment in ("start", "release")]
+    found = measure.read_figures(log, *names)
+    low = min(found.values())
+    if low < vdd - PD_LINE_MV / 1000:
+        worst = min(found, key=found.get)
+        raise measure.MeasureError(f"{worst} is {found[worst]:.4f} V, not the power-down state at {vdd:g} V")
+    return low
 
 
 def wake_figures(folder, vdd):
@@ -67,7 +82,7 @@ def wake_figures(folder, vdd):
 
 
 def wake_deck(corner, phase, folder):
-    """The whole macro and the logic waking from the worst power-down state, with seed 7's mismatch."""
+    """The whole macro and the logic waking from the power-down steady state, with seed 7's mismatch."""
     release = RELEASE_NS[phase]
     lines = [f"* wake-up from power-down, PD released {phase} against the edge at 30 ns", spice.header(corner),
              spice.cells(corner)]
@@ -81,7 +96,14 @@ def wake_deck(corner, phase, folder):
               "rpd pd_source pd 50"]
 
     lines += [".control", mismatch.alter_lines(SEED, mismatch.macro_prefixes()).rstrip(),
-              f"tran 0.2n {STOP_NS}n", f"echo release_ns = {release:g}", "set wr_singlescale", "set wr_vecnames",
+              f"tran {spice.MACRO_STEP_NS:g}n {STOP_NS}n", f"echo release_ns = {release:g}"]
+
+    # print the lines' power-down state at the start and just before the release
+    for line in LINES:
+        lines += [f"let line_start = v(xadc.ref{line}3)[0]", f"echo pd_ref{line}_start_v = $&line_start",
+                  f"meas tran pd_ref{line}_release find v(xadc.ref{line}3) at={release - 0.2:g}n",
+                  f"echo pd_ref{line}_release_v = $&pd_ref{line}_release"]
+    lines += ["set wr_singlescale", "set wr_vecnames",
               "wrdata wake.txt v(clock) v(pd) v(inp) v(inn) v(nh4) v(nh3) v(nh2) v(nh1) v(nh0) v(valid)",
               ".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -92,6 +114,7 @@ def run(corner, phase, folder):
     folder = Path(folder)
     text = spice.run(wake_deck(corner, phase, folder), folder, "wake")
     (folder / "run.log").write_text(text)
+    power_down_state(folder / "run.log", corner.vdd)
     return wake_figures(folder, corner.vdd)
 
 
