@@ -162,3 +162,24 @@ def test_ramp_deck_drives_each_input_through_its_own_impedance(tmp_path, source_
     plain = ramp.ramp_deck(spice.corner("tt"), 7, {"final": final}, tmp_path)[0].splitlines()
     assert f"rinp inp_source inp {thresholds.DRIVER_OHMS:g}" in plain
     assert f"rinn inn_source inn {thresholds.DRIVER_OHMS:g}" in plain
+
+
+def test_workers_are_capped_at_the_cores(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_CORNER", raising=False)
+    monkeypatch.setattr(os, "sched_getaffinity", lambda pid: {0, 1})
+    assert spice.workers(4) == 2
+    assert spice.workers(0) == 1
+    monkeypatch.setattr(os, "sched_getaffinity", lambda pid: set(range(8)))
+    assert spice.workers(3) == 3
+    assert spice.workers(16) == 8
+
+
+def test_workers_under_signoff_take_half_the_cores(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt_1p20V_27C")
+    monkeypatch.setattr(os, "sched_getaffinity", lambda pid: {0, 1})
+    assert spice.workers(4) == 1
+    monkeypatch.setattr(os, "sched_getaffinity", lambda pid: {0})
+    assert spice.workers(3) == 1
+    monkeypatch.setattr(os, "sched_getaffinity", lambda pid: set(range(8)))
+    assert spice.workers(3) == 3
+    assert spice.workers(16) == 4

@@ -541,7 +541,7 @@ def noise_checks(text, devices):
 def levels_check(corner, seed, folder, workers):
     """The mux run and buffer sweep of one seed against its 32 operating points of the whole chain, in mV."""
     from concurrent.futures import ProcessPoolExecutor
-    with ProcessPoolExecutor(max_workers=min(workers, 3)) as pool:
+    with ProcessPoolExecutor(max_workers=spice.workers(min(workers, 3))) as pool:
         mux = pool.submit(timed, run_mux, (corner.name, str(Path(folder) / "mux")))
         sweep = pool.submit(timed, run_sweep, (corner.name, (seed,), str(Path(folder) / "buffers")))
         reference = pool.submit(timed, levels.operating_points, corner, seed, Path(folder) / "levels")
@@ -568,7 +568,7 @@ def device_check(corner, folder, workers):
     print(f"device_check: {len(devices)} devices of the {'extracted' if extracted else 'schematic'} slice at {corner.name}",
           flush=True)
     sigmas = perturbations(devices)
-    with ProcessPoolExecutor(max_workers=workers) as pool:
+    with ProcessPoolExecutor(max_workers=spice.workers(workers)) as pool:
         nominal = dict(zip(("C", "U"), pool.map(run_searches, [nominal_job(corner, line, folder) for line in ("C", "U")])))
         shifts = {}
         for line in ("C", "U"):

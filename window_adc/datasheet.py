@@ -26,7 +26,8 @@ BENCH_SOURCES = {"model": "model", "logic_bench": "RTL", "logic_reset": "RTL", "
 MODEL_AGAINST = {"model_agreement"}
 
 GROUPS = [
-    ("Conversion", ["ramp", "model"]),
+    ("Conversion", ["ramp", "model", "model_ladder"]),
+    ("Input drive", ["input_drive"]),
     ("Comparator slice", ["resolve"]),
     ("References and bias", ["refbuf_ac", "refbuf_dc", "kick_zout", "ladder_settle", "bias_start"]),
     ("Power-down and wake-up", ["pd_current", "wake", "wake_early"]),

@@ -176,7 +176,7 @@ def main(argv=None):
     print(f"input_drive: {corner.name}, {STEP_MV:g} mV steps, {len(jobs)} runs in {folder}", flush=True)
 
     failed = 0
-    with ProcessPoolExecutor(max_workers=max(1, min(args.workers, len(jobs)))) as pool:
+    with ProcessPoolExecutor(max_workers=spice.workers(min(args.workers, len(jobs)))) as pool:
         for (_, ohms_p, ohms_n, *_), (errors, figures) in zip(jobs, pool.map(run, jobs)):
             label = f"{ohms_p:g}" if ohms_p == ohms_n else f"{ohms_p:g}_{ohms_n:g}"
             print(f"input_drive: {label} Ohm, edge errors {' '.join(f'{value:+.3f}' for value in errors)} mV, "

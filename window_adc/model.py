@@ -375,7 +375,7 @@ def characterise(corner, folder, seeds, workers):
     centre_devices = blocks.line_devices(devices, "C")
     print(f"model: {len(devices)} devices of the {source}, {2 * len(centre_devices)} sensitivities on REFC", flush=True)
 
-    with ProcessPoolExecutor(max_workers=workers) as pool:
+    with ProcessPoolExecutor(max_workers=spice.workers(workers)) as pool:
         # nominal trip points, levels and noise
         nominal_runs = {line: pool.submit(blocks.run_searches, blocks.nominal_job(corner, line, folder)) for line in LINES}
         mux_run = pool.submit(blocks.run_mux, (corner.name, str(folder / "mux")))

@@ -131,7 +131,7 @@ def run_ramp(corner, seed, result, folder, reltol=1e-3, count=SEGMENTS, lead=LEA
     folder = Path(folder)
     jobs = [(corner.name, seed, result, str(folder / f"segment{first:02d}"), reltol, first, stop, lead, source_ohms)
             for first, stop in segments(count)]
-    with ProcessPoolExecutor(max_workers=len(jobs)) as pool:
+    with ProcessPoolExecutor(max_workers=spice.workers(len(jobs))) as pool:
         parts = list(pool.map(run_segment, jobs))
     cycles = np.array([stop - first for first, stop in segments(count)], dtype=float)
     return {"inputs_mv": np.concatenate([part["inputs_mv"] for part in parts]),

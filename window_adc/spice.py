@@ -29,6 +29,18 @@ class SpiceError(RuntimeError):
     pass
 
 
+def workers(requested):
+    """Parallel ngspice runs of one bench: as many as requested, at least one, and at most the cores.
+
+    Under signoff, which gives each bench one core and runs as many benches at once as there are cores, a
+    bench takes at most half the cores: runs beyond its share only share cores with the other benches and
+    slow each other, while half keeps a lone long bench quick on a larger host.
+    """
+    cores = len(os.sched_getaffinity(0))
+    share = cores // 2 if os.environ.get("SIGNOFF_CORNER") else cores
+    return max(1, min(int(requested), share))
+
+
 @dataclasses.dataclass(frozen=True)
 class Corner:
     name: str

@@ -309,7 +309,7 @@ def search(corner, seed, folder, references=None, lines=None, workers=None, expe
     references = references or nominal_references(corner)
     lines = lines or {index: "C" for index in range(SLICES)}
     expected = expected or {}
-    workers = workers or int(os.environ.get("WORKERS", os.cpu_count() or 1))
+    workers = spice.workers(workers or int(os.environ.get("WORKERS", len(os.sched_getaffinity(0)))))
     jobs = [(corner.name, index, seed, references, line, str(folder), expected.get(index)) for index, line in lines.items()]
     found = {}
     with ProcessPoolExecutor(max_workers=workers) as pool:
