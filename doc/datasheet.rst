@@ -34,7 +34,8 @@ Pins
      - reference, 0.9 V, which feeds only the ladder's string
    * - VINP, VINN
      - input
-     - differential input at a common mode of 0.6 V; each line carries about 6 pF of MIM decoupling
+     - differential input at a common mode of 0.6 V, 6.0 pF a line at tt (5.4 pF at ff, 6.6 pF at ss),
+       to be driven through 600 Ohm or less a line (see Input drive)
    * - CLK
      - input
      - 50 MHz clock; the comparators precharge while CLK is low and evaluate while it is high
@@ -133,16 +134,23 @@ The trim runs in this order:
 #. Sort the 31 trip points t(1) to t(31) and centre the median t(16) with the REFC codes. The CP and CN
    codes are split within one code of symmetric about code 16, because the threshold also follows the
    reference common mode.
-#. Put the five lowest slices on REFU (SEL 01) and the five highest on REFD (SEL 10), so that the input
-   for 16% high outputs lies between t(5) and t(6) and the input for 84% between t(26) and t(27).
-#. Choose the REFU and REFD codes. The searched trim, the default, tries every pair of codes and keeps the
-   one whose n_H, computed from the trip points, gives the highest SNDR for a sine of amplitude sigma_OS
-   about the median, among the pairs that keep at least 28 codes on the ramp across plus and minus
-   sigma_OS. The plain trim shifts each line by the distance between the 16% and 84% inputs, as in "An
-   offset distribution modification technique of stochastic flash ADC", Section 2. A third method,
-   ``--method inl``, keeps the pair with the lowest INL of a uniform ramp instead.
-#. Bisect every moved slice again on its own line through its own selector, and choose the codes once more,
-   because a reference step moves a trip point by the step times g_ref/g_in, not by the step itself.
+#. Set the window from the 16% and 84% points: the input for 16% high outputs lies between t(5) and t(6)
+   and the input for 84% between t(26) and t(27), and sigma_OS is half their distance.
+#. Move the five lowest slices to REFU (SEL 01) and the five highest to REFD (SEL 10), as the technique
+   states. The default trim (``--method line``) then goes further than "An offset distribution
+   modification technique of stochastic flash ADC", Section 2: a slice inside the window may move toward
+   the centre as well, and single-slice line changes alternate with a search over every pair of REFU and
+   REFD codes until nothing improves. The figure is the SNDR of a sine of amplitude sigma_OS about the
+   median, computed from the trip points. The search keeps at least 28 codes on the ramp across plus and
+   minus sigma_OS (30 where the trip points allow) and keeps the trimmed median within one ladder step of
+   the centre. The plain fold (``--method plain``) shifts each line by the distance between the 16% and
+   84% inputs, and the fold with searched shifts (``--method searched``) searches the codes for the five
+   and five alone.
+#. Bisect every moved slice on its own line through its own selector at the chosen codes, because a
+   reference step moves a trip point by the step times g_ref/g_in, not by the step itself, and search
+   again with the measured gain ratios. Each bisection is kept by slice, line and codes, a choice is
+   scored only with trip points measured at its own codes, and after at most three rounds the best choice
+   whose moved slices were all bisected at its codes is taken.
 
 ``make trim CORNER=ss SEED=7`` runs these steps. It reads every line's level at each code from a
 simulation of the ladder and buffers at that corner. ``make ramp`` then runs the whole trimmed macro, with
@@ -166,12 +174,48 @@ To put the macro to sleep and wake it:
    ``wake_early_valid_codes``).
 
 The wake time is measured from the release of PD to the first valid code after which every code stays
-within 1 code of the settled code. The wake benches start from the worst power-down state (taps at VREF,
-bias gates at their rails, buffer outputs drained), with the input alternating between +0.7 and -0.7
+within 1 code of the settled code. The wake benches start from the power-down steady state (taps at VREF,
+bias gates at their rails, every buffer output and reference line at VDD, which the bench checks before
+the release), with the input alternating between +0.7 and -0.7
 sigma_OS from one conversion to the next, and release PD just after a rising edge (``wake``, the longest
 wake time) and just before one (``wake_early``, where VALID comes soonest). The count of five cycles is the
 RTL parameter VALID_CYCLES. A smaller count flags unsettled codes, as "Design notes", section Macro,
 records.
+
+Input drive
+-----------
+
+The macro has no track-and-hold, so the comparators sample VINP and VINN directly at the rising edge of
+CLK, and each edge kicks the input lines. Drive each line through 600 Ohm or less. A step of the whole
+window (60 mV) made just after a decision then settles to within 1 mV by the next decision, and the
+kickback of the 31 comparators has recovered by then:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Input capacitance a line
+     - Error at the next decision, 600 Ohm
+     - Error, 700 Ohm
+   * - tt
+     - 6.03 pF
+     - 0.39 mV
+     - 0.77 mV
+   * - ss
+     - 6.63 pF
+     - 0.60 mV
+     - 1.12 mV
+   * - ff
+     - 5.43 pF
+     - 0.23 mV
+     - 0.48 mV
+
+The largest impedance that meets 1 mV is about 680 Ohm at ss, where the lines carry the most capacitance.
+The figures come from the whole macro on the schematic with seed 7's mismatch
+(``python3 -m window_adc.input_drive --ohms 700 600`` at each corner), and the row ``input_settling``
+holds the 600 Ohm figure at ss in every sign-off (0.65 mV with the extracted slice in the sign-off run of
+commit 6d9bae2). The threshold and ramp benches drive both inputs through
+600 Ohm, and ``make ramp-unequal`` runs the ramp with 600 Ohm on VINP and 100 Ohm on VINN.
 
 Process and mismatch
 --------------------

@@ -103,6 +103,13 @@ Buffer phase margin at ff
 Macro
 -----
 
+Input step before the delayed clock edge
+   The first input-drive bench stepped the source at the clock pin's edge, but the slices' clock lags the
+   pin by 0.22 ns at tt and 0.31 ns at ss, so the step reached the comparators before their decision and a
+   held edge showed 23 mV of error. The step now comes 0.5 ns after the pin's edge, and each of the three
+   line sections is sampled where its own clock reaches 10% of VDD, so the held edges show only the
+   kickback (0.003 mV differential at ss with 600 Ohm).
+
 Operating point of the ss wake deck
    With the ladder described as a tree, the wake deck's operating point at ss failed with KLU (singular
    matrix at nodes of the string and its switch), before and after the ladder's sizing changed. Every node
@@ -119,6 +126,17 @@ The 100 ns wake stretch
    more than 1 code off at the late phase and 1, 1 and 2 at the early phase: the decision made 60 ns after
    the release still read 26 against a settled 29, because the references need 60 to 80 ns to come within
    a code from the drained state. VALID stays at five cycles (144.8 ns), and the stretch row stays missed.
+
+Flip distance of other seeds with the line trim
+   ``make seeds`` with the line trim (seeds 1 to 3 at ss, extracted slice) met conversion_span (29, 30 and
+   31 codes) and gave no code drop, but the worst flip distance was 3.49 mV for seed 1 and 3.96 mV for
+   seed 2, against the 3 mV that flip_distance allows for the sign-off seed, and 2.23 mV for seed 3. The
+   slices on REFU flip 1.5 to 4 mV below their bisected trip points and those on REFD up to 1.4 mV above
+   theirs, while the slices on REFC lie within about 1.4 mV. The error grows with the shift (REFU of seed 7
+   at 22 mV, seed 1 at 38 mV, seed 2 at 62 mV), so in the macro each shifted line gives a few percent less
+   shift than in the single-slice bench, which loads the line with the other slices as capacitors only and
+   not with their kickback. The line trim moves more slices by larger shifts than the fold did, which
+   shows the difference. It is not mended yet and stands in signoff/pending.
 
 Figures split by ngspice notes
    ngspice writes its notes on stderr, and with both streams in one file a note split an echoed figure in
@@ -159,6 +177,13 @@ Leakage in power-down
 
 Trim
 ----
+
+Bisection on the second decision
+   Each step of a bisection simulated two clock cycles and judged the second decision, 34 ns a step, and
+   the bisections of the three trims and the model bench were about half of the sign-off's CPU time. A
+   step now judges the first decision after the operating point, 10 ns a step. On six slices at ss (three
+   on REFC, three on REFU and REFD, extracted slice) the trip points on REFC came out the same and those on
+   the shifted lines 0.0625 mV lower, one step of the near search, at 5.5 CPU seconds a search against 13.
 
 Inner slices never moved
    The first line-choice search scored each single-slice move at the shift pair in use. With shifts near
@@ -266,7 +291,9 @@ Macro run time in CI
    point with three lead cycles that repeat the ramp's own steps before it, so the lines and latches enter
    the segment as on the whole ramp. At ff with seed 7's trim the two segments gave the same flips (worst
    7.903 mV), span (28 codes) and current (1.55 mA) as the single run, in 1,103 CPU seconds against 1,142
-   (schematic, ``python3 -m window_adc.ramp --corner ff --trim``, 11 minutes of wall time).
+   (schematic, ``python3 -m window_adc.ramp --corner ff --trim``, 11 minutes of wall time). On two cores
+   the second segment only adds its own operating point and lead cycles, so the ramp is back to one run
+   (``--segments`` still splits it where cores are free).
 
 Levels by one DC sweep
    The 32 operating points of the levels run each fall back to gmin stepping (2.5 minutes at ss). A single
@@ -409,8 +436,26 @@ SNDR yield at ss
    #. A ladder step of 1 mV in place of 2 mV, for finer shifts over half the range. 38 seeds passed,
       median 20.72 dB.
 
-   The row stays open at 37 seeds. Reaching 45 needs a comparator whose gain ratio holds near 1 for large
-   offsets (pairs further into strong inversion), which changes the slice and its layout.
+   The row stood open at 37 seeds, and the note then blamed the gain ratios, but by the diagnostics above
+   they were worth two to four seeds. The fold itself was the limit: it always moves exactly the five
+   lowest and five highest slices, so a seed whose thresholds crowd just inside the window keeps its
+   random INL. On ideal thresholds (spread of gain ratios 0.25, 1.13 mV of noise) the fold with searched
+   shifts passed in 83.5% of seeds, and a search over each slice's line in 97 to 98%. The default trim now
+   chooses each slice's line as well (``--method line``): the outer slices still move toward the centre,
+   an inner slice may move toward the centre too, and single-slice changes alternate with the grid of
+   shift pairs. At ss the model bench gives 50 seeds of 50 at 19 dB, median 22.69 dB, with 38 for the
+   fold with searched shifts (sign-off run of commit 6d9bae2, extracted slice). On the transistors the trim
+   moved 11 to 15 slices of seeds 1, 2, 3 and 7 by shifts of 0.6 to 2 sigma_OS, where the technique moves
+   ten by two sigma_OS.
+
+Model thresholds on three lines
+   The balance had been checked on seed 1 on REFC only, while the SNDR rests on the thresholds on REFU and
+   REFD and the gain ratios that follow from them. The bench now bisects the sign-off seed's 31 slices on
+   all three lines at its own trim codes, each near the balance's prediction, with a slice's three lines in
+   one ngspice run (the selects are altered between the searches). On the schematic at ss the balance came
+   within 0.98 mV rms of the 93 bisected trip points (0.85, 0.81 and 1.22 mV on REFC, REFU and REFD, worst
+   2.78 mV on slice 8 on REFD), where a first-order sum of single-device shifts misses by 4.24 mV rms. The
+   sign-off run of commit 6d9bae2 on the extracted slice gives 1.03 mV rms (0.89, 0.92 and 1.25 mV, worst 2.53 mV on slice 0 on REFD).
 
 Reversed shift taps as a planted fault
    A ladder whose UP and DN muxes list the taps from the top down leaves REFU and REFD near plus and minus
@@ -429,13 +474,25 @@ Reversed shift taps as a planted fault
 CI time
 -------
 
-CPU budget of the sign-off
-   With the model bench, its fault run and the logic's flow added, ``make test`` took 167.6, 175.8, 177.6
-   and 163.2 CPU minutes in four ``.ci/run`` runs of nearly the same tree (commits beb33a2, 8840f56,
-   2a00c47 and c5d7cc1), against a budget of 170, and 25.1 to 27.8 minutes of wall time. The macro part of one ramp
-   took 917 to 1070 CPU seconds a corner there, against 684 to 813 when fewer benches ran beside it, so
-   the busy cores slow each other. The INL search on split counts took 2 CPU minutes off pytest, and
-   bisecting the trimmed slices near the trim's own trip points about 3 off the ramps. A wake run at tt
-   with a transient step of 0.5 or 1 ns in place of 0.2 ns took 11 and 14% less CPU with the same wake
-   time and codes (run by hand on the deck of the last sign-off), which is within the host's own spread,
-   so the decks keep 0.2 ns.
+Sign-off on two cores
+   The sign-off must finish within 90 minutes pinned to two cores, and the pinned ``.ci/run`` of 9dd3b0a
+   took 140.8 minutes and 275 CPU minutes. On 8 cores the same work had taken 163 to 178 CPU minutes, and
+   a sign-off run of the line trim 186, in which the ramp's macro run took 1377 to 1652 CPU seconds a
+   corner. Run alone on its cores, the same ramp bench at ss took 870 CPU seconds in all (its macro run
+   692), a wake run at ss 313 and the model bench 357 with one ngspice run at a time, so most of that time
+   came from runs sharing cores and memory. A wake deck cut at 120 ns took 74 CPU seconds a run with two
+   runs on two cores, 83 with four on two cores and 82 with eight on eight. signoff gives each bench one
+   core and runs as many benches at once as there are cores, but the ramp and model benches started three
+   and four ngspice runs of their own, and the bisections as many as ``os.cpu_count()`` reports, which
+   ignores the affinity. Under signoff a bench now runs at most half its cores in parallel (one on two
+   cores), and outside it every core. The ``.ci/run`` of commit 6d9bae2 pinned to two cores then took 43.5
+   minutes and 86.1 CPU minutes, where the ramp's macro run took 616 to 739 CPU seconds a corner.
+
+Trapezoidal integration in the macro decks
+   The macro's time goes almost all into loading the PSP devices (98 of 115 s in a wake run), so the count
+   of Newton iterations sets it. The ramp deck at ss with ``method=trap`` in place of gear took 31,653
+   iterations against 40,036 (591 against 740 CPU seconds) and gave the same decision of every slice in
+   every cycle and the same n_H. With trap and a largest step of 0.5 ns two decisions changed, and a
+   larger ``trtol`` changed nothing. Trap was tried at ss on one deck only, and gear is the integration
+   that keeps the kit's devices out of "timestep too small", so the decks keep gear while the budget is
+   met without it.

@@ -193,3 +193,105 @@ The sign-off run of commit ea358b2 showed four more cases. The table gives the s
      - Run: at tt (schematic, seed 7) the ramp at 1e-4 gave the same decision of every slice in every
        cycle as at 1e-3, so no slice's flip moved by a ramp step (1.55 mV), and the same n_H on all 40
        cycles; the macro took 1,172 CPU seconds against 439.
+
+Fourth review
+-------------
+
+A reading of the built macro against the SNDR row, its input and its power-down state, and of the changed
+plan, gave ten more cases. Their SNDR figures came from numpy runs on ideal Gaussian thresholds. The
+table gives the fix and the run that covers each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 30 30 26
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run, and state
+   * - V1
+     - high
+     - The trim always moved the five lowest and five highest slices and searched only the two shifts. On
+       ideal thresholds it passed 19 dB in 83.5% of seeds, and the model bench gave 37 of 50.
+     - The default trim (``--method line``) also chooses each slice's line: the outer slices move toward
+       the centre as the technique states, an inner slice may move toward the centre where that raises the
+       sine's SNDR, and single-slice changes alternate with the grid of shift pairs until nothing improves.
+       The plain fold and the fold with searched shifts stay as methods.
+     - Run: the model bench at ss prints the three trims side by side (50 seeds of 50 at 19 dB with the line trim, median 22.69 dB, against 38 with the searched fold and 11 with the plain fold (sign-off run of commit 6d9bae2, extracted slice)).
+       ``tests/test_trim.py`` reproduces the three pass rates on a set of 50 ideal seeds (plain 20,
+       searched 44, line 50) and moves an inner slice in both orders.
+   * - V2
+     - low
+     - The span rule costs yield, and a rule in millivolts cannot be met in about a fifth of seeds.
+     - The line trim keeps the aim of 30 codes and the floor of 28. A set that reaches no 28 codes is
+       marked (``span_short``), never passed silently.
+     - Run: ``conversion_span`` at tt, ss and ff (30 codes at every corner in the sign-off run of commit 6d9bae2); a trim test on a set where no choice
+       reaches 28 codes.
+   * - V3
+     - high
+     - A slice moved on an assumed gain ratio can leave the window.
+     - Every moved slice is bisected on its own line at the candidate's codes, and the search is repeated
+       with the measured gain ratios.
+     - Run: the ramp bench prints each round, the moved slices and their measured gain ratios. At tt the
+       first round's assumed gains predicted 30 codes and the bisections gave 28; the second round gave 30
+       (``python3 -m window_adc.trim_flow --corner tt``, schematic).
+   * - V4
+     - high
+     - The model's thresholds on REFU and REFD, and the gain ratios that follow from them, were never
+       compared with bisection.
+     - The model bench bisects seed 7's 31 slices on REFC, REFU and REFD at its own trim codes, each near
+       the balance's prediction, and prints the rms and worst difference.
+     - Run: the project row ``model_threshold_rms`` (at most 1.5 mV at ss) gave 1.03 mV rms at ss (0.89, 0.92 and 1.25 mV on REFC, REFU and REFD, worst 2.53 mV on slice 0 on REFD) in the sign-off run of commit 6d9bae2.
+   * - V5
+     - high
+     - No source impedance was stated for the input lines, which carry about 6 pF each with no
+       track-and-hold, and every bench drove them through 100 Ohm.
+     - The datasheet gives 600 Ohm or less a line and the input capacitance. The threshold and ramp
+       benches drive both inputs through 600 Ohm.
+     - Run: ``input_drive`` gives 0.39, 0.60 and 0.23 mV at the next decision at tt, ss and ff with
+       600 Ohm (about 680 Ohm meets 1 mV at ss), and the row ``input_settling`` holds it at ss in every
+       sign-off. The ramp with 600 Ohm on VINP and 100 Ohm on VINN (``make ramp-unequal``) gave
+       30 codes, no code drop, a worst flip distance of 1.16 mV and 1.03 mA at tt (extracted slice, tree of commit af4e9e4, outside sign-off), against 30 codes, 2.38 mV and 1.03 mA with 600 Ohm on both inputs in the sign-off run.
+   * - V6
+     - high
+     - The wake deck set the buffer outputs to 0 V by .ic although the output pull-up lifts every line to
+       VDD in power-down, and a failed operating point drops .ic silently.
+     - Both wake benches start from the power-down steady state and check every line at VDD before the
+       release. ``window_adc.spice.run`` fails a run whose log shows the transient operating point where
+       the deck sets its state by .ic, and the power-down deck's figure fails if its latches did not start
+       decided.
+     - Run: ``wake`` and ``wake_early`` at tt, ss and ff from that state (144.8 and 125.2 ns at every corner with no early valid code, sign-off run of commit 6d9bae2);
+       ``tests/test_tooling.py`` fails a small log with the fallback and passes one without .ic.
+   * - V7
+     - medium
+     - The start-up and tap-settling benches loaded each buffer with 300 fF, not its line.
+     - Both benches drive the line networks of ``adc_core`` from the power-down state. The start-up row
+       times the tail current of a buffer and prints the supply current's settling beside it.
+     - Run: ``bias_startup`` gave 44.2, 46.3 and 34.5 ns at tt, ss and ff on the tail current, with the supply current within 5% after 71.9, 113.3 and 56.4 ns (sign-off run of commit 6d9bae2). ``ladder_settle`` from the real state gave 102 ns at ss
+       against the plan's 30 ns, which stays in signoff/pending.
+   * - W1
+     - high
+     - A slice inside the window that never flips on the ramp was scored by its distance to the ramp's end,
+       so it could pass ``flip_distance`` while the span fell.
+     - Such a slice now counts as the ramp's whole span, which fails ``flip_distance``, and the ramp bench
+       prints that it never flipped.
+     - Run: ``tests/test_measure.py`` with a slice that never flips, in both orders; ``flip_distance`` at
+       every corner (2.38, 2.14 and 2.21 mV at tt, ss and ff in the sign-off run of commit 6d9bae2; seeds 1 and 2 at ss gave 3.49 and 3.96 mV with ``make seeds``, which stands in signoff/pending).
+   * - W4
+     - medium-high
+     - Gain ratios that depend on the codes can make a repeated bisection cycle between two shift pairs.
+     - Bisections are kept by slice, line and codes, a candidate is scored only with its own
+       measurements, and the search stops after at most three rounds with the best fully measured
+       candidate.
+     - Run: ``tests/test_trim.py`` builds code-dependent gains that make a plain search cycle, and the
+       rounds stop within three with a fully measured candidate.
+   * - W5
+     - high
+     - CI took 140.8 minutes pinned to two cores, past the 120 minutes of a 2-core machine.
+     - ``refbuf_ac`` solves with KLU (43 CPU seconds at ss against 462), the trim takes its levels from the
+       mux run and one buffer sweep (39 CPU seconds at ss against 191), the bisections judge the first
+       decision (5.5 CPU seconds a near search at ss against 13), the ladder fault reruns the short
+       ``model_ladder`` bench in place of the model bench, the ramp runs in one segment, and the longest
+       benches are listed first.
+     - Run: the ``.ci/run`` of commit 6d9bae2 pinned to two cores (clean clone, empty HOME) took 43.5 minutes and 86.1 CPU minutes, with both sign-offs at SIGNOFF PASS; under signoff a bench runs at most half the cores in parallel.

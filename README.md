@@ -25,9 +25,9 @@ return valid codes within 200 ns of waking.
 
 ## Results
 
-The figures below come from one `.ci/run` of commit 2a00c47 in a fresh clone with an empty HOME, on 8
-cores: `signoff run signoff/slice.toml` ended SIGNOFF PASS and `signoff run signoff/adc.toml` ended SIGNOFF
-OPEN, with sndr_yield the only row open. Every macro row simulates the 31 slices as drawn and extracted
+The figures below come from one `.ci/run` of commit 6d9bae2 in a fresh clone with an empty HOME, pinned to
+two cores (`taskset -c 0,1 bash .ci/run`): `signoff run signoff/slice.toml` and `signoff run
+signoff/adc.toml` both ended SIGNOFF PASS. Every macro row simulates the 31 slices as drawn and extracted
 (capacitance only) with the other blocks as schematics, and uses mismatch seed 7 where the seed's draw is
 used. The model's rows come from the model bench at ss, whose block runs use the same extracted slice, and
 the logic's rows from the RTL in Icarus and the routed logic in the kit's stock OpenROAD flow. The limits
@@ -36,9 +36,9 @@ limit at the worst corner. doc/datasheet.rst gives every row of the same run in 
 
 | row | limit | tt, 1.2 V, 27 C | ss, 1.08 V, -40 C | ff, 1.32 V, 105 C | margin |
 |---|---|---|---|---|---|
-| conversion_span, trimmed macro on a 40-cycle ramp across plus and minus sigma_OS | 28 codes or more | 29 | 30 | 30 | 1 code (tt) |
+| conversion_span, trimmed macro on a 40-cycle ramp across plus and minus sigma_OS | 28 codes or more | 30 | 30 | 30 | 2 codes |
 | conversion_monotonic, sum of code decreases on the ramp | 0 | 0 | | | 0 |
-| flip_distance (project), largest distance of a slice's flip on the ramp from its bisected trip point | 3 mV or less | 1.57 mV | 2.69 mV | 1.95 mV | 0.31 mV (ss) |
+| flip_distance (project), largest distance of a slice's flip on the ramp from its bisected trip point | 3 mV or less | 2.38 mV | 2.14 mV | 2.21 mV | 0.62 mV (tt) |
 | active_current, mean VDDA current at 50 MS/s, logic excluded | 5.5 mA or less | 1.03 mA | | | 4.47 mA |
 | wake, PD released just after a rising edge, to the first valid code that stays within 1 code | 200 ns or less | 144.8 ns | 144.8 ns | 144.8 ns | 55.2 ns |
 | wake_100ns (stretch) | 100 ns or less | 144.8 ns, missed | 144.8 ns, missed | 144.8 ns, missed | missed by 44.8 ns |
@@ -49,14 +49,18 @@ limit at the worst corner. doc/datasheet.rst gives every row of the same run in 
 | slice_resolve_mismatch, worst of 10 samples | 4 ns or less | | 3.65 ns | | 0.35 ns |
 | offset_spread, sigma of the trip point over 30 samples | 20 to 40 mV | 30.4 mV | | | 9.6 mV |
 | buffer_phase_margin, worse of no slice and 31 slices on the line | 50 degrees or more | 61.8 | 63.8 | 59.1 | 9.1 degrees (ff) |
-| bias_startup, later of supply ramp and PD release to 5% | 100 ns or less | 30.0 ns | 68.9 ns | 27.9 ns | 31.1 ns (ss) |
+| bias_startup, buffer tail current within 5% after the later of supply ramp and PD release, with the real lines | 100 ns or less | 44.2 ns | 46.3 ns | 34.5 ns | 53.7 ns (ss) |
 | buffer_offset (project), worst offset over the ladder range, 10 samples | 5 mV or less | | 3.78 mV | | 1.22 mV |
 | buffer_tail_headroom (project), tail V_DS less V_DS,sat at 0.536 V | 100 mV or more | | 139.8 mV | | 39.8 mV |
 | buffer_zout_fit (project), threshold bench's buffer network against the buffer, 1 to 300 MHz | 10% or less | 3.9% | 4.6% | 3.5% | 5.4% (ss) |
-| model_agreement, rms difference of n_H between the noiseless model and the transistors on the ramp | 1 code or less | 0.45 | 0.67 | 0.69 | 0.31 code (ff) |
-| sndr_yield (model), seeds of 50 with an SNDR of 19 dB or more at 1 MHz, amplitude sigma_OS | 45 or more | | 37, open | | missed by 8 seeds |
-| osdm_gain (stretch, model), median SNDR gain over one reference | 3 dB or more | | 3.40 dB | | 0.40 dB |
-| sndr_median (project, model), median SNDR of the 50 seeds | 19 dB or more | | 20.51 dB | | 1.51 dB |
+| input_settling (project), error at a decision after a 60 mV step, 600 Ohm a line | 1 mV or less | | 0.65 mV | | 0.35 mV |
+| model_agreement, rms difference of n_H between the noiseless model and the transistors on the ramp | 1 code or less | 0.71 | 0.65 | 0.84 | 0.16 code (ff) |
+| sndr_yield (model), seeds of 50 with an SNDR of 19 dB or more at 1 MHz, amplitude sigma_OS | 45 or more | | 50 | | 5 seeds |
+| osdm_gain (stretch, model), median SNDR gain over one reference | 3 dB or more | | 5.58 dB | | 2.58 dB |
+| sndr_median (project, model), median SNDR of the 50 seeds | 19 dB or more | | 22.69 dB | | 3.69 dB |
+| model_threshold_rms (project, model), balance against 93 bisected trip points of seed 7 | 1.5 mV or less | | 1.03 mV | | 0.47 mV |
+| model_shift_reach (project), shift of REFU and REFD toward the centre, model's ladder | 80 mV or more | | 122.0 mV | | 42.0 mV |
+| model_shift_step (project), least step of a shifted line's shift | 0.5 mV or more | | 1.97 mV | | 1.47 mV |
 | logic_bench, failed cycles of the logic's self-checking testbench (RTL) | 0 | 0 | | | 0 |
 | logic_reset, unknown outputs after reset and power-down (RTL in Icarus) | 0 | 0 | | | 0 |
 | flow_setup_slack, routed logic at the slow and fast corners, 5% derate | 0 ns or more | 5.88 ns | | | 5.88 ns |
@@ -72,28 +76,35 @@ The logic's rows sit in the tt column because they take no SPICE corner: the tes
 the RTL, and the flow times the routed logic with the kit's own slow and fast libraries (hold is tightest
 on the PD synchroniser at the fast corner).
 
-The ramp bench also prints the trim (sigma_OS of seed 7 is 30.9 mV at tt, 27.3 mV at ss and 33.0 mV at ff),
-the gain ratio of each moved slice (0.57 to 1.32), each slice's flip distance, and the noiseless model's
-n_H on the same ramp, taken from the bisected trip points on REFC, the simulated line levels and the
-measured gain ratios. The ramp has no code
-decrease at any corner and draws 0.63 mA at ss and 1.59 mA at ff. The wake benches start from the worst
-power-down state, with the input alternating between +0.7 and -0.7 sigma_OS (plus and minus 20.3 mV) from
-one conversion to the next, so that unsettled shifts on REFU and REFD show on both sides of the window.
-VALID, five cycles after the synchronised release, sets both wake times.
+The ramp bench also prints the trim (sigma_OS of seed 7 is 30.9 mV at tt, 27.3 mV at ss and 33.0 mV at ff,
+with 15, 14 and 13 slices moved), the gain ratio of each moved slice (0.59 to 1.35), each slice's flip
+distance, and the noiseless model's n_H on the same ramp, taken from the bisected trip points on REFC, the
+simulated line levels and the measured gain ratios. The ramp drives both inputs through 600 Ohm, has no
+code decrease at any corner and draws 0.63 mA at ss and 1.59 mA at ff. With 600 Ohm on VINP and 100 Ohm on
+VINN (`make ramp-unequal CORNER=tt` on the extracted slice, tree of commit af4e9e4, outside sign-off) the
+ramp at tt kept 30 codes with no code drop, a worst flip distance of 1.16 mV and 1.03 mA. The wake
+benches start from the power-down steady state (every reference line at VDD, which the bench checks before
+the release), with the input alternating between +0.7 and -0.7 sigma_OS from one conversion to the next,
+so that unsettled shifts on REFU and REFD show on both sides of the window. VALID, five cycles after the
+synchronised release, sets both wake times. The bias start-up row times the tail current of a buffer with
+its real line; the buffer's supply current, which also carries its line's slewing from VDD, settles within
+5% in 71.9, 113.3 and 56.4 ns at tt, ss and ff.
 
 ### Mismatch seeds
 
-`make seeds` trims and ramps the macro at ss for seeds 1 to 3 side by side, with the extracted slice (run
-on the working tree of commit e1a4a07 with the line decoupling of b4c1353, before the line resistance was
-set from the drawn pitch, and with the trim that minimised the ramp's INL). Every seed meets the ramp's
-rows.
+`make seeds` trims and ramps the macro at ss for seeds 1 to 3 side by side, with the extracted slice and
+the line trim (run on the tree of commit af4e9e4). Every seed meets conversion_span with no code drop,
+but seeds 1 and 2 miss the 3 mV of flip_distance, which the sign-off judges on seed 7 alone. Their slices
+on REFU flip 1.5 to 4 mV below their bisected trip points, more for a larger REFU shift, so the shifted
+lines give a few percent less shift in the macro than in the single-slice bench. The miss stands in
+signoff/pending ("Design notes", section Macro).
 
 | seed | sigma_OS | span | code drops | worst flip distance |
 |---|---|---|---|---|
-| 1 | 28.4 mV | 28 codes | 0 | 2.77 mV (slice 5) |
-| 2 | 29.3 mV | 30 codes | 0 | 2.25 mV (slice 11) |
-| 3 | 26.1 mV | 30 codes | 0 | 2.62 mV (slice 10) |
-| 7 (sign-off) | 27.3 mV | 30 codes | 0 | 2.69 mV (slice 13) |
+| 1 | 28.4 mV | 29 codes | 0 | 3.49 mV (slice 17 on REFU), missed |
+| 2 | 29.2 mV | 30 codes | 0 | 3.96 mV (slice 26 on REFU), missed |
+| 3 | 26.1 mV | 31 codes | 0 | 2.23 mV (slice 13 on REFU) |
+| 7 (sign-off) | 27.3 mV | 30 codes | 0 | 2.14 mV (slice 13 on REFU) |
 
 ### Crossings
 
@@ -111,23 +122,28 @@ plus noise. The model bench (`model`, at ss) simulates its parameters at the cor
 shift of the trip point on the three lines (the extracted slice), the pair device's current against its
 gate, the ladder's taps through its muxes and every seed's six buffers at DC, and the comparator's noise,
 1.13 mV rms at ss, an estimate from .noise, because ngspice has no periodic noise analysis. A seed's trip
-points then follow from its own draw through a balance of the two pairs' currents, which comes within
-1.09 mV rms of 31 bisected trip points of seed 1 (a first-order sum of the single-device shifts missed by
-6.2 mV). For each of the fixed seeds 1 to 50 the bench runs the same trim as the transistors and gives the
-SNDR of a 1.013 MHz sine of amplitude sigma_OS, coherently sampled at 50 MS/s, with noise:
+points then follow from its own draw through a balance of the two pairs' currents. The bench checks that
+balance on the sign-off seed: it bisects seed 7's 31 slices on REFC, REFU and REFD at the seed's own trim
+codes, and the balance lies within 1.03 mV rms of the 93 trip points (row model_threshold_rms, at
+most 1.5 mV). For each of the fixed seeds 1 to 50 the bench runs the same trims as the transistors and
+gives the SNDR of a 1.013 MHz sine of amplitude sigma_OS, coherently sampled at 50 MS/s, with noise:
 
 | trim at ss (model) | seeds of 50 at 19 dB or more | median SNDR |
 |---|---|---|
-| one reference, every slice on REFC | 8 | 17.11 dB |
-| plain fold, shifts of 2 sigma_OS | 11 | 17.86 dB |
-| search for the lowest INL of a uniform ramp | 35 | 20.51 dB |
-| search for the highest SNDR of the sine (the default) | 37 | 20.51 dB |
+| one reference, every slice on REFC | 8 | 17.12 dB |
+| plain fold, shifts of 2 sigma_OS | 11 | 17.87 dB |
+| fold of five and five, searched shifts | 38 | 21.07 dB |
+| line trim (the default) | 50 | 22.69 dB |
 
-The searched trim of the specification's sine gains 3.40 dB over one reference, which meets the stretch
-row, but 37 seeds fall short of the 45 that sndr_yield asks for. The moved slices' gain ratios spread
-from 0.6 to 1.8 within a seed, because a slice with a large offset works far from balance in moderate
-inversion, and three further attempts on the trim and the ladder step did not reach 45 ("Design notes",
-section Model). `make sndr SEEDS=50` runs the same bench outside sign-off with a line for each seed.
+The default trim extends the technique of "An offset distribution modification technique of stochastic
+flash ADC", Section 2. The outer slices still move toward the centre, but an inner slice may move toward
+the centre too where that raises the sine's SNDR, and single-slice line changes alternate with a search
+over the REFU and REFD codes, keeping the span's aim of 30 codes, its floor of 28 and the trimmed median
+within one ladder step of the centre. On the transistors it moved 11 to 15 slices of seeds 1, 2, 3 and 7
+at ss, by shifts of 0.6 to 2 sigma_OS, where the fold moves ten by about two. The fold with searched shifts passes in 38 seeds, short of the 45
+that sndr_yield asks for, because it always moves exactly the five lowest and five highest slices, so a
+seed whose thresholds crowd just inside the window keeps its random INL ("Design notes", section Model).
+`make sndr SEEDS=50` runs the same bench outside sign-off with a line for each seed.
 
 ### Logic
 
@@ -147,14 +163,15 @@ turn a met row into a failed one. In the run above all four were caught.
 |---|---|
 | the bias start-up device takes its gate from VBN | bias_startup |
 | two reference lines swapped in the slice layout script | lvs of the slice |
-| the UP and DN tap muxes list the string taps from the top down | sndr_median (model) |
+| the UP and DN tap muxes list the string taps from the top down | model_shift_reach (model's ladder) |
 | a dropped carry in the adder tree | logic_bench |
 
 ## Before a release
 
-signoff/pending holds what still stands: sndr_yield (37 of 50 seeds against 45, with its attempts), the
-ladder's tap settling after power-down against the plan's budget (83.3 ns against 30 ns, while the wake
-row is met), and the stretch row wake_100ns (144.8 ns). No release is cut while a row stands there.
+signoff/pending holds what still stands: the ladder's tap settling from the power-down state against the
+plan's budget (102 ns against 30 ns, while the wake rows are met), the stretch row wake_100ns (144.8 ns),
+the flip distance of seeds 1 and 2 with the line trim (3.49 and 3.96 mV against 3 mV), and the parts not
+built yet (re-quantization and the reference buffer's layout). No release is cut while a row stands there.
 
 ## Pins
 
@@ -162,7 +179,7 @@ row is met), and the stretch row wake_100ns (144.8 ns). No release is cut while 
 |---|---|---|
 | VDDA, VSSA | supply | analog supply, 1.08 to 1.32 V |
 | VREF | input | bench reference, 0.9 V, feeding only the ladder's string (about 0.4 mA) |
-| VINP, VINN | input | differential input, common mode 0.6 V, about 6 pF each (line decoupling) |
+| VINP, VINN | input | differential input, common mode 0.6 V, 6.0 pF a line at tt (5.4 to 6.6 pF over the corners), driven through 600 Ohm or less a line |
 | CLK | input | 50 MHz clock; the comparators evaluate while CLK is high |
 | PD | input | power-down, active high, also the asynchronous reset of the logic |
 | SEL[61:0] | input | two bits per slice k: 00 REFC, 01 REFU, 10 REFD, 11 REFC |
@@ -207,9 +224,10 @@ the one list of figures not yet met and parts of the specification not yet built
 | target | what it does | results |
 |---|---|---|
 | `make thresholds CORNER=ss SEED=7` | bisects each slice's trip point to 0.1 mV in a single-slice bench, in parallel | build/thresholds/ |
-| `make trim SEED=7` | reference levels, trip points, searched trim, moved slices bisected again, codes chosen again | build/trim/ |
-| `make ramp` | trim, then the whole trimmed macro with the logic co-simulated on a 40-cycle ramp, in two segments side by side | build/ramp/ |
-| `make wake` | PD released from the worst power-down state just after (`wake`) and just before (`wake_early`) a rising clock edge | build/wake/ |
+| `make trim SEED=7` | reference levels, trip points, line trim, moved slices bisected at each round's codes (three rounds at most) | build/trim/ |
+| `make ramp` | trim, then the whole trimmed macro with the logic co-simulated on a 40-cycle ramp, inputs through 600 Ohm | build/ramp/ |
+| `make ramp-unequal` | the same ramp with 600 Ohm on VINP and 100 Ohm on VINN | build/ramp/ |
+| `make wake` | PD released from the power-down steady state just after (`wake`) and just before (`wake_early`) a rising clock edge | build/wake/ |
 | `make slice` | draws the slice (layout/slice.py), its picture doc/slice_layout.png, and signs it off | build/slice/, build/signoff/slice/ |
 | `make seeds` | extracts the slice and ramps seeds 1 to 3 at ss on it, side by side | build/seeds/ |
 | `make crossings` | each block's shortest bench at the crossings of the ranges, written to doc/crossings.rst | build/crossings/ |
@@ -262,16 +280,14 @@ kit's own mismatch (a row's samples) take no seeded draw.
 
 The whole macro holds about 2,700 PSP devices. Its decks use ngspice's KLU solver at a relative tolerance of
 1e-3; at tt the ramp at 1e-4 gave the same decision of every slice in every cycle (schematic, seed 7). The
-ramp runs in two segments side by side, each from its own operating point with three lead cycles that
-repeat the ramp's steps before it. In the `.ci/run` above, the macro part of the ramp bench took 1012, 1070 and 917
-CPU seconds at tt, ss and ff, and each ramp bench, trim included, 19.5 to 22.0 minutes of wall time. The model
-bench took 476 s of wall time and 861 CPU seconds, and a wake run takes about 400 CPU seconds.
-`make test` took 27.8 minutes of wall time on 8 cores and 177.6 CPU minutes (user and system, as `times`
-prints them at the end of `.ci/run`), against budgets of 40 minutes and 170 CPU minutes. The CPU time
-follows the host's load, because the busy cores slow each other. A `.ci/run` of commit c5d7cc1, which
-changes only the documents and signoff/pending after 2a00c47 and gave the same figures, took 25.1 minutes
-and 163.2 CPU minutes. The runs of commits beb33a2 and 8840f56 took 167.6 and 175.8 CPU minutes (26.1 and
-26.7 minutes), while the trimmed slices were still bisected over the whole range. The budget is met in two
-of those four runs and stands in signoff/pending until it holds with room.
+ramp runs as one macro run with three lead cycles before the ramp, in which VALID comes up.
+
+The `.ci/run` of the results above ran pinned to two cores (`taskset -c 0,1 bash .ci/run` in a fresh clone
+with an empty HOME) and took 43.5 minutes of wall time and 86.1 CPU minutes (user and system, as `times`
+prints them at the end), against the 90 minutes that CI allows on a 2-core machine. The macro part of the
+ramp bench took 684, 739 and 616 CPU seconds at tt, ss and ff, and each ramp bench, trim included, 13 to 16
+minutes. A wake run took 225 to 311 s and the model bench 359 s. signoff runs one bench on each core, and
+under signoff a bench runs at most half the cores' worth of ngspice runs in parallel (one on two cores), so
+the runs do not crowd the cores and slow each other ("Design notes", section CI time).
 
 The package list is numpy, scipy, matplotlib (for the datasheet's plots), pytest and klayout.
