@@ -28,7 +28,7 @@ xadc vdda 0 vref inp inn clock pd
 + 0 vdd vdd vdd 0 vdd 0 0 0 vdd 0 0 vdd 0 vdd 0 0 vdd 0 vdd 0 vdd 0 0 vdd 0 vdd 0 0 vdd
 + dout30 dout29 dout28 dout27 dout26 dout25 dout24 dout23 dout22 dout21 dout20 dout19 dout18 dout17 dout16 dout15 dout14 dout13 dout12 dout11 dout10 dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0
 + adc_core
-xlogic clock pd dout30 dout29 dout28 dout27 dout26 dout25 dout24 dout23 dout22 dout21 dout20 dout19 dout18 dout17 dout16 dout15 dout14 dout13 dout12 dout11 dout10 dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 nh4 nh3 nh2 nh1 nh0 valid vdd 0 adc_logic_cosim
+xlogic clock pd 0 0 0 dout30 dout29 dout28 dout27 dout26 dout25 dout24 dout23 dout22 dout21 dout20 dout19 dout18 dout17 dout16 dout15 dout14 dout13 dout12 dout11 dout10 dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 nh4 nh3 nh2 nh1 nh0 valid rq8 rq7 rq6 rq5 rq4 rq3 rq2 rq1 rq0 rq_valid vdd 0 adc_logic_cosim
 
 * Start every latch decided. The operating point with PD high is the power-down steady state: each buffer lifts
 * its output and line to VDD, the ladder taps sit at VREF and the bias gates at their rails.

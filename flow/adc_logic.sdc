@@ -26,8 +26,22 @@ set_input_delay -clock clk -min 0.0 [get_ports {dout[*]}]
 set_output_delay -clock clk -max 4.0 [get_ports {nh[*] valid}]
 set_output_delay -clock clk -min 0.0 [get_ports {nh[*] valid}]
 
+# table load from the bench
+set_input_delay -clock clk -max 4.0 [get_ports {rq_load rq_data}]
+set_input_delay -clock clk -min 0.0 [get_ports {rq_load rq_data}]
+
+# re-quantized code and its flag
+set_output_delay -clock clk -max 4.0 [get_ports {rq[*] rq_valid}]
+set_output_delay -clock clk -min 0.0 [get_ports {rq[*] rq_valid}]
+
 # power-down
 set_input_delay -clock clk 0.0 [get_ports pd]
 # PD is asynchronous to the clock and its release is synchronised, so its clears keep a bound and no hold check.
 set_max_delay 10.0 -ignore_clock_latency -from [get_ports pd]
 set_false_path -hold -from [get_ports pd]
+
+# table reset
+set_input_delay -clock clk 0.0 [get_ports rst]
+# RST is asynchronous like PD, and the next load follows it by many cycles, so it gets the same bound.
+set_max_delay 10.0 -ignore_clock_latency -from [get_ports rst]
+set_false_path -hold -from [get_ports rst]

@@ -7,7 +7,7 @@ export DESIGN_NAME = adc_logic
 export DESIGN_NICKNAME = adc_logic
 export PLATFORM = ihp-sg13g2
 
-export VERILOG_FILES = $(PROJECT_DIR)/rtl/adc_logic.sv
+export VERILOG_FILES = $(PROJECT_DIR)/rtl/adc_logic.sv $(PROJECT_DIR)/rtl/requantizer.sv
 export SYNTH_HDL_FRONTEND = slang
 export SDC_FILE = $(FLOW_DIR)/adc_logic.sdc
 export LOGIC_SDC = $(FLOW_DIR)/adc_logic.sdc

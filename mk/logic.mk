@@ -1,6 +1,7 @@
 # Logic build
 
-RTL_SOURCES := rtl/adc_logic.sv
+RTL_SOURCES := rtl/adc_logic.sv rtl/requantizer.sv
+COSIM_TOP := benches/adc_logic_cosim_top.sv
 RTL_IMAGE := build/rtl/adc_logic.vvp
 RTL_SETTING := build/rtl/valid_cycles
 VALID_CYCLES ?= 5
@@ -14,10 +15,11 @@ $(RTL_SETTING): rtl-setting
 	@mkdir -p $(dir $@)
 	@echo $(VALID_CYCLES) | cmp -s - $@ || echo $(VALID_CYCLES) > $@
 
-# compile for ngspice's Icarus bridge
-$(RTL_IMAGE): $(RTL_SOURCES) $(RTL_SETTING) mk/logic.mk
-	@echo "rtl: compiling $(RTL_SOURCES) with VALID_CYCLES=$(VALID_CYCLES)"
-	iverilog -g2012 -Wall -s adc_logic -P adc_logic.VALID_CYCLES=$(VALID_CYCLES) -o $@ $(RTL_SOURCES)
+# compile for ngspice's Icarus bridge, under the top that can preset the table
+$(RTL_IMAGE): $(RTL_SOURCES) $(COSIM_TOP) $(RTL_SETTING) mk/logic.mk
+	@echo "rtl: compiling $(RTL_SOURCES) under $(COSIM_TOP) with VALID_CYCLES=$(VALID_CYCLES)"
+	iverilog -g2012 -Wall -s adc_logic_cosim_top -P adc_logic_cosim_top.VALID_CYCLES=$(VALID_CYCLES) -o $@ \
+		$(RTL_SOURCES) $(COSIM_TOP)
 
 LOGIC_BUILD := build/logic
 LOGIC_MODEL := benches/logic/adc_logic_model.sv

@@ -18,9 +18,14 @@ module adc_logic #(
 ) (
     input  logic        clk,
     input  logic        pd,
+    input  logic        rst,
+    input  logic        rq_load,
+    input  logic        rq_data,
     input  logic [30:0] dout,
     output logic [4:0]  nh,
-    output logic        valid
+    output logic        valid,
+    output logic [8:0]  rq,
+    output logic        rq_valid
 );
     localparam int COUNT_BITS = $clog2(VALID_CYCLES + 1);
 
@@ -165,4 +170,9 @@ module adc_logic #(
             valid <= settle_count == COUNT_BITS'(VALID_CYCLES - 1);
         end
     end
+
+    // re-quantize the count
+    requantizer coder (
+        .clk(clk), .pd(pd), .rst(rst), .rq_load(rq_load), .rq_data(rq_data), .nh(nh), .valid(valid),
+        .rq(rq), .rq_valid(rq_valid));
 endmodule

@@ -13,6 +13,7 @@ from window_adc.measure import MeasureError
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).parent / "cases"
 FAULT = ROOT / "tests" / "faults" / "logic_dropped_carry.patch"
+ENTRY_OFF = ROOT / "tests" / "faults" / "logic_requantizer_entry_off.patch"
 
 
 def case(name):
@@ -169,6 +170,35 @@ def test_empty_timing_output_fails():
         logic_flow.corner_slacks("")
 
 
+# Design area
+
+def test_design_area_known_answer():
+    assert logic_flow.design_area(case("logic_report.log")) == (pytest.approx(35559.0), pytest.approx(42.0))
+
+
+def test_missing_design_area_fails():
+    text = case("logic_report.log").replace("Design area 35559 um^2 42% utilization.", "")
+    with pytest.raises(MeasureError, match="0 design areas"):
+        logic_flow.design_area(text)
+
+
+def test_two_design_areas_fail():
+    with pytest.raises(MeasureError, match="2 design areas"):
+        logic_flow.design_area(case("logic_report.log") * 2)
+
+
+def test_garbled_design_area_fails():
+    text = case("logic_report.log").replace("Design area 35559 um^2", "Design area 35.5.59 um^2")
+    with pytest.raises(MeasureError, match="not a number"):
+        logic_flow.design_area(text)
+
+
+def test_zero_design_area_fails():
+    text = case("logic_report.log").replace("Design area 35559 um^2", "Design area 0 um^2")
+    with pytest.raises(MeasureError, match="out of range"):
+        logic_flow.design_area(text)
+
+
 # Flow script
 
 def test_unknown_platform_fails(tmp_path):
@@ -194,15 +224,45 @@ def test_logic_bench_catches_the_dropped_carry(tmp_path):
     assert run_target(folder, "logic-bench") > 0
 
 
+def test_logic_bench_catches_the_table_read_one_entry_off(tmp_path):
+    folder = project_copy(tmp_path)
+    subprocess.run(["patch", "-p1", "-i", str(ENTRY_OFF)], cwd=folder, check=True, capture_output=True)
+    assert run_target(folder, "logic-bench") > 0
+
+
+def mutated_copy(tmp_path, relative, old, new):
+    """A copy of the project with one exact text of one file replaced, as a slip a designer could make."""
+    folder = project_copy(tmp_path)
+    source = folder / relative
+    text = source.read_text()
+    assert text.count(old) == 1
+    source.write_text(text.replace(old, new))
+    return folder
+
+
+def test_logic_bench_catches_a_load_count_that_wraps(tmp_path):
+    folder = mutated_copy(tmp_path, "rtl/requantizer.sv", "            else if (bit_count != COUNT_BITS'(COUNT_LIMIT))\n",
+                          "            else\n")
+    assert run_target(folder, "logic-bench") > 0
+
+
+def test_logic_bench_catches_a_flag_that_power_down_clears(tmp_path):
+    folder = mutated_copy(tmp_path, "rtl/requantizer.sv",
+                          "    always_ff @(posedge clk or posedge rst) begin\n        if (rst) begin\n",
+                          "    always_ff @(posedge clk or posedge rst or posedge pd) begin\n        if (rst || pd) begin\n")
+    assert run_target(folder, "logic-bench") > 0
+
+
 def test_reset_test_passes_the_rtl(tmp_path):
     assert run_target(project_copy(tmp_path), "logic-reset") == 0
 
 
 def test_reset_test_catches_a_register_left_uncleared(tmp_path):
-    folder = project_copy(tmp_path)
-    source = folder / "rtl" / "adc_logic.sv"
-    text = source.read_text()
-    cleared = "        if (pd)\n            nh <= '0;"
-    assert text.count(cleared) == 1
-    source.write_text(text.replace(cleared, "        if (pd)\n            nh <= nh;"))
+    folder = mutated_copy(tmp_path, "rtl/adc_logic.sv", "        if (pd)\n            nh <= '0;",
+                          "        if (pd)\n            nh <= nh;")
+    assert run_target(folder, "logic-reset") > 0
+
+
+def test_reset_test_catches_rq_left_unknown_after_rst(tmp_path):
+    folder = mutated_copy(tmp_path, "rtl/requantizer.sv", "    assign clear = pd | rst;\n", "    assign clear = pd;\n")
     assert run_target(folder, "logic-reset") > 0

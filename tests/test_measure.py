@@ -227,6 +227,19 @@ def test_sample_codes_msb_first():
         measure.sample_codes(data, ["nh4", "nh3", "nh2", "nh1"], times, 0.6)
 
 
+def test_sample_codes_of_nine_bits():
+    times = np.array([0.0, 1.0])
+    names = [f"rq{bit}" for bit in range(8, -1, -1)]
+    data = {"time": times, **{name: np.zeros(2) for name in names}}
+    data["rq8"] = np.array([1.2, 0.0])
+    data["rq0"] = np.array([0.0, 1.2])
+    sampled = measure.sample_codes(data, names, times, 0.6, 9)
+    print(f"nine-bit codes {list(sampled)}")
+    assert list(sampled) == [256, 1]
+    with pytest.raises(measure.MeasureError):
+        measure.sample_codes(data, names, times, 0.6)
+
+
 def test_ramp_flips_known_answer():
     ramp = [0.0, 1.0, 2.0, 3.0, 4.0, 5.0, 6.0, 7.0]
     bits = [[0, 0, 0, 1, 1, 1, 1, 1], [0, 0, 0, 0, 0, 1, 1, 1], [0] * 8, [1] * 8]

@@ -81,7 +81,8 @@ def test_ramp_deck_pins_follow_the_trim(tmp_path):
     selects = ["U"] + ["C"] * 29 + ["D"]
     word = 1 | (2 << 60)
     final = {"median_mv": 0.0, "sigma_os_mv": 30.0, "sel_word": word, "selects": selects,
-             "codes": {"CP": 17, "CN": 16, "UP": 15, "UN": 15, "DP": 15, "DN": 1}}
+             "codes": {"CP": 17, "CN": 16, "UP": 15, "UN": 15, "DP": 15, "DN": 1},
+             "rq_table": [8 * number - 124 for number in range(32)]}
     deck, inputs = ramp.ramp_deck(spice.corner("tt"), 7, {"final": final}, tmp_path)
     lines = deck.splitlines()
     start = lines.index("xadc vdda 0 vref inp inn clock pd")
@@ -93,6 +94,8 @@ def test_ramp_deck_pins_follow_the_trim(tmp_path):
     assert codes[25:] == ["0", "0", "0", "0", "vdd"]
     assert len(inputs) == ramp.LEAD_CYCLES + ramp.CYCLES + ramp.LATENCY_CYCLES + 1
     assert inputs[ramp.LEAD_CYCLES] == -30.0 and inputs[ramp.LEAD_CYCLES + ramp.CYCLES - 1] == 30.0
+    assert '"+rq_table=./rq_table.hex"' in deck
+    assert (tmp_path / "rq_table.hex").read_text().splitlines()[:2] == ["184", "18c"]
 
 
 def test_extracted_slice_stands_in_for_the_schematic(monkeypatch):
@@ -155,7 +158,8 @@ def test_fallback_in_the_log_itself_fails():
 @pytest.mark.parametrize("source_ohms", [(600.0, 150.0), (150.0, 600.0)])
 def test_ramp_deck_drives_each_input_through_its_own_impedance(tmp_path, source_ohms):
     final = {"median_mv": 0.0, "sigma_os_mv": 30.0, "sel_word": 0, "selects": ["C"] * 31,
-             "codes": {"CP": 16, "CN": 16, "UP": 15, "UN": 15, "DP": 15, "DN": 15}}
+             "codes": {"CP": 16, "CN": 16, "UP": 15, "UN": 15, "DP": 15, "DN": 15},
+             "rq_table": [8 * number - 124 for number in range(32)]}
     deck = ramp.ramp_deck(spice.corner("tt"), 7, {"final": final}, tmp_path, source_ohms=source_ohms)[0]
     lines = deck.splitlines()
     assert f"rinp inp_source inp {source_ohms[0]:g}" in lines and f"rinn inn_source inn {source_ohms[1]:g}" in lines

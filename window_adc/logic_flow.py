@@ -30,6 +30,7 @@ ROUTER_COUNT = re.compile(r"^\[INFO DRT-0199\]\s+Number of violations = (\d+)\.\
 ROUTER_DONE = re.compile(r"^\[INFO DRT-0198\] Complete detail routing\.\s*$")
 CORNER_LINE = re.compile(r"^corner (\S+)\s*$")
 SLACK_LINE = re.compile(r"^worst slack (max|min) (\S+)\s*$")
+AREA_LINE = re.compile(r"^Design area (\S+) um\^2 (\S+)% utilization\.\s*$")
 
 
 def report_violations(text):
@@ -116,6 +117,20 @@ def worst_slacks(results, corners=tuple(CORNER_LIBRARIES)):
     return min(setup for setup, _ in found.values()), min(hold for _, hold in found.values())
 
 
+def design_area(text):
+    """Cell area (um^2) and utilization (%) of the finished design, from the flow's final report log."""
+    found = [match.groups() for match in map(AREA_LINE.match, text.splitlines()) if match]
+    if len(found) != 1:
+        raise MeasureError(f"the final report gives {len(found)} design areas, not one")
+    try:
+        area, utilization = float(found[0][0]), float(found[0][1])
+    except ValueError:
+        raise MeasureError(f"design area {found[0][0]!r} at {found[0][1]!r}% is not a number") from None
+    if not math.isfinite(area) or area <= 0 or not 0 < utilization <= 100:
+        raise MeasureError(f"design area {found[0][0]} um^2 at {found[0][1]}% is out of range")
+    return area, utilization
+
+
 def corner_libraries(flow_home, platform=PLATFORM):
     """Liberty file of each corner in the flow's platform."""
     libraries = {}
@@ -181,7 +196,12 @@ def run(work, cores):
               flush=True)
     setup, hold = worst_slacks(sessions)
     violations = route_violations(reports / "5_route_drc.rpt", logs / "5_2_route.log")
-    return setup, hold, violations
+    report = logs / "6_report.log"
+    if not report.is_file():
+        raise MeasureError(f"{report} is missing")
+    area, utilization = design_area(report.read_text(errors="replace"))
+    print(f"flow: cell area {area:.0f} um^2 at {utilization:.0f}% utilization", flush=True)
+    return setup, hold, violations, area
 
 
 def main(argv=None):
@@ -191,7 +211,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     start = time.monotonic()
     try:
-        setup, hold, violations = run(args.work, args.cores)
+        setup, hold, violations, area = run(args.work, args.cores)
     except MeasureError as error:
         print(f"flow: {error}", file=sys.stderr)
         return 1
@@ -200,6 +220,7 @@ def main(argv=None):
     print(f"setup_slack_ns = {setup:.4f}")
     print(f"hold_slack_ns = {hold:.4f}")
     print(f"route_violations = {violations}")
+    print(f"area_um2 = {area:.0f}")
     return 0
 
 

@@ -233,10 +233,10 @@ def read_figures(path, *names):
     return {name: found[name.lower()] for name in names}
 
 
-def sample_codes(data, names, times, threshold):
-    """n_H as integers at the given times, from the five NH waveforms named MSB first."""
-    if len(names) != 5:
-        raise MeasureError("n_H needs five bit names, MSB first")
+def sample_codes(data, names, times, threshold, width=5):
+    """Codes as unsigned integers at the given times, from the width bit waveforms named MSB first (n_H by default)."""
+    if len(names) != width:
+        raise MeasureError(f"a code of {width} bits needs {width} bit names, MSB first")
     time = numbers(data["time"], "time", 2)
     result = np.zeros(len(times), dtype=int)
     for name in names:

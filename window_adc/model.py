@@ -58,6 +58,9 @@ PASS_DB = 19.0
 LINES = ("C", "U", "D")
 LINE_PAIRS = {"C": ("CP", "CN"), "U": ("UP", "UN"), "D": ("DP", "DN")}
 RESULT_KEYS = ("corner", "seeds", "noise_mv", "sigma_os_mv", "sndr_db")
+AMPLITUDES = tuple(round(0.1 * step, 1) for step in range(1, 11))
+QUOTED_AMPLITUDES = (0.1, 0.3, 0.5)
+RAMP_POINTS = trim.RAMP_POINTS
 
 
 class ModelError(ValueError):
@@ -235,11 +238,77 @@ def line_references(tables, codes):
             for line, (positive, negative) in LINE_PAIRS.items()}
 
 
+def sine_codes(thresholds_mv, gains, references_mv, amplitude_mv, centre_mv, noise_mv, seed):
+    """n_H of the sine of sine.py about centre_mv, with the seed's own noise."""
+    inputs = sine.inputs(amplitude_mv, centre_mv)
+    return n_h(inputs, thresholds_mv, gains, references_mv, noise_mv, np.random.default_rng(seed))
+
+
 def sine_sndr(thresholds_mv, gains, references_mv, amplitude_mv, centre_mv, noise_mv, seed):
     """SNDR of the sine of sine.py about centre_mv, with the seed's own noise."""
-    inputs = sine.inputs(amplitude_mv, centre_mv)
-    codes = n_h(inputs, thresholds_mv, gains, references_mv, noise_mv, np.random.default_rng(seed))
-    return float(sine.sndr_db(codes)[0])
+    return float(sine.sndr_db(sine_codes(thresholds_mv, gains, references_mv, amplitude_mv, centre_mv, noise_mv,
+                                         seed))[0])
+
+
+def requantized(codes, entries):
+    """RQ / 8 in LSB for each n_H, through a table of 32 entries in LSB/8."""
+    table = np.asarray(entries)
+    if table.shape != (trim.RQ_ENTRIES,) or not np.issubdtype(table.dtype, np.integer):
+        raise ModelError(f"the RQ table needs {trim.RQ_ENTRIES} integer entries, got {table.size}")
+    if table.min() < trim.RQ_MIN or table.max() > trim.RQ_MAX:
+        raise ModelError(f"an RQ entry lies beyond {trim.RQ_MIN} to {trim.RQ_MAX}")
+    codes = np.asarray(codes)
+    if not np.issubdtype(codes.dtype, np.integer) or codes.size == 0 or codes.min() < 0 or codes.max() > SLICES:
+        raise ModelError(f"n_H must be integer codes from 0 to {SLICES}")
+    return table[codes] / trim.RQ_FRACTION
+
+
+def ramp_inl(outputs, inputs_mv, lsb_mv):
+    """rms INL in LSB of the outputs on a ramp, against their best-fit line and referred to the input.
+
+    The residual is divided by the fitted slope, so n_H (in codes) and RQ / 8 (in LSB) are judged alike,
+    and the quantisation of an ideal uniform staircase gives 1 / sqrt(12) LSB.
+    """
+    outputs = np.asarray(outputs, dtype=float)
+    inputs = np.asarray(inputs_mv, dtype=float)
+    if inputs.ndim != 1 or inputs.size < 3 or outputs.shape != inputs.shape:
+        raise ModelError(f"{outputs.size} outputs against a ramp of {inputs.size} inputs")
+    if not np.all(np.isfinite(outputs)) or not np.all(np.isfinite(inputs)) or np.any(np.diff(inputs) <= 0):
+        raise ModelError("the ramp needs finite outputs on rising finite inputs")
+    if not math.isfinite(lsb_mv) or lsb_mv <= 0:
+        raise ModelError(f"an LSB of {lsb_mv!r} mV")
+    centred = inputs - inputs.mean()
+    slope = (outputs * centred).sum() / (centred ** 2).sum()
+    if slope <= 0:
+        raise ModelError("the outputs do not rise on the ramp")
+    residual = outputs - outputs.mean() - slope * centred
+    return float(np.sqrt(np.mean(residual ** 2)) / (slope * lsb_mv))
+
+
+def requantization_figures(thresholds_mv, gains, references_mv, table, sigma_mv, centre_mv, noise_mv, seed):
+    """SNDR of n_H and of RQ at each amplitude of AMPLITUDES, noiseless SNDR at sigma_OS and the ramp INL.
+
+    Every amplitude takes the seed's own noise stream, so the sweep at sigma_OS repeats the bench's SNDR of
+    n_H. The SNDR with RQ is that of the output sample RQ / 8 in LSB, mapped from the same noisy n_H.
+    """
+    figures = {"sndr_db": [], "sndr_rq_db": []}
+    for amplitude in AMPLITUDES:
+        codes = sine_codes(thresholds_mv, gains, references_mv, amplitude * sigma_mv, centre_mv, noise_mv, seed)
+        figures["sndr_db"].append(float(sine.sndr_db(codes)[0]))
+        figures["sndr_rq_db"].append(float(sine.sndr_db(requantized(codes, table))[0]))
+
+    # noiseless at sigma_OS
+    codes = sine_codes(thresholds_mv, gains, references_mv, sigma_mv, centre_mv, 0.0, seed)
+    figures["noiseless_sndr_db"] = float(sine.sndr_db(codes)[0])
+    figures["noiseless_sndr_rq_db"] = float(sine.sndr_db(requantized(codes, table))[0])
+
+    # noiseless ramp across the window
+    ramp = np.linspace(centre_mv - sigma_mv, centre_mv + sigma_mv, RAMP_POINTS)
+    codes = n_h(ramp, thresholds_mv, gains, references_mv)
+    lsb = 2 * sigma_mv / SLICES
+    figures["inl_lsb"] = ramp_inl(codes, ramp, lsb)
+    figures["rq_inl_lsb"] = ramp_inl(requantized(codes, table), ramp, lsb)
+    return figures
 
 
 def evaluate_seed(job):
@@ -265,7 +334,7 @@ def evaluate_seed(job):
     # trim each way, then the effective thresholds on the chosen lines
     # The sine is centred on the median of the thresholds on REFC, which the trim centres and the fold leaves
     # in place, and which the REFC codes alone set, so it is the same for every method.
-    result = {"seed": seed, "sndr_db": {}, "trims": {}}
+    result = {"seed": seed, "sndr_db": {}, "trims": {}, "rq_log": []}
     for method in METHODS:
         rounds = trim.trim_rounds(measured, bisect, tables, method, log=lambda line: None)
         trimmed = rounds.final
@@ -275,9 +344,18 @@ def evaluate_seed(job):
         references = np.array([differential[select] for select in trimmed.selects])
         result["sndr_db"][method] = sine_sndr(thresholds["C"], slice_gains, references, trimmed.sigma_os_mv, centre,
                                               parameters.noise_mv, seed)
+
+        # the table from the trimmed thresholds, as the flow takes them from its final bisection
+        effective = thresholds["C"] + slice_gains * references
+        log = result["rq_log"].append if method == DEFAULT_METHOD else (lambda line: None)
+        table = trim.requantization(effective, trimmed.sigma_os_mv, log=log)
         result["trims"][method] = {"codes": trimmed.codes, "selects": "".join(trimmed.selects),
                                    "shifts_mv": trimmed.shifts_mv, "span_codes": trimmed.span_codes,
-                                   "rounds": len(rounds.rounds), "chosen_round": rounds.chosen_round}
+                                   "rounds": len(rounds.rounds), "chosen_round": rounds.chosen_round,
+                                   "rq_table": list(table.entries), "rq_saturated": list(table.saturated)}
+        if method == DEFAULT_METHOD:
+            result["rq"] = requantization_figures(thresholds["C"], slice_gains, references, table.entries,
+                                                  trimmed.sigma_os_mv, centre, parameters.noise_mv, seed)
 
     # every slice on REFC with the same centring
     result["sigma_os_mv"], result["centre_mv"] = trimmed.sigma_os_mv, centre
@@ -299,6 +377,39 @@ def summary(results):
     figures["sndr_median_db"] = figures[f"sndr_median_db_{DEFAULT_METHOD}"]
     figures["osdm_gain_db"] = figures["sndr_median_db"] - figures[f"sndr_median_db_{ONE_REFERENCE}"]
     return figures
+
+
+def amplitude_name(amplitude):
+    return f"{amplitude:.1f}".replace(".", "p")
+
+
+def rq_summary(results):
+    """Medians over the seeds of the default trim's SNDR with and without RQ at every amplitude, and the INL."""
+    series = {}
+    for key in ("sndr_db", "sndr_rq_db", "noiseless_sndr_db", "noiseless_sndr_rq_db", "inl_lsb", "rq_inl_lsb"):
+        values = [result.get("rq", {}).get(key) for result in results]
+        if not results or any(value is None for value in values):
+            raise ModelError(f"a seed has no {key} with RQ")
+        try:
+            array = np.array(values, dtype=float)
+        except (TypeError, ValueError):
+            raise ModelError(f"a seed's {key} is not a number or a list of the sweep's numbers") from None
+        if not np.all(np.isfinite(array)):
+            raise ModelError(f"a seed's {key} is not a finite number")
+        series[key] = array
+    if series["sndr_db"].shape[1:] != (len(AMPLITUDES),) or series["sndr_rq_db"].shape[1:] != (len(AMPLITUDES),):
+        raise ModelError(f"a seed lacks the SNDR at each of the {len(AMPLITUDES)} amplitudes")
+    full = AMPLITUDES.index(1.0)
+    figures = {"sndr_rq_pass_seeds": int((series["sndr_rq_db"][:, full] >= PASS_DB).sum()),
+               "sndr_rq_median_db": float(np.median(series["sndr_rq_db"][:, full])),
+               "sndr_sweep_median_db": float(np.median(series["sndr_db"][:, full]))}
+    for key in ("noiseless_sndr_db", "noiseless_sndr_rq_db", "inl_lsb", "rq_inl_lsb"):
+        figures[key.replace("_db", "_median_db") if key.endswith("_db") else key] = float(np.median(series[key]))
+    for index, amplitude in enumerate(AMPLITUDES):
+        name = amplitude_name(amplitude)
+        figures[f"sndr_median_db_amplitude_{name}"] = float(np.median(series["sndr_db"][:, index]))
+        figures[f"sndr_rq_median_db_amplitude_{name}"] = float(np.median(series["sndr_rq_db"][:, index]))
+    return figures, series
 
 
 def threshold_error(predicted_mv, bisected_mv):
@@ -426,6 +537,11 @@ def characterise(corner, folder, seeds, workers):
             print(f"model: seed {result['seed']:2d}: sigma_OS {result['sigma_os_mv']:5.2f} mV, SNDR plain {sndr['plain']:5.2f}, "
                   f"searched {sndr['searched']:5.2f}, line {sndr['line']:5.2f}, one reference {sndr[ONE_REFERENCE]:5.2f} dB",
                   flush=True)
+            rq = result["rq"]
+            print(f"model: seed {result['seed']:2d}: with RQ {rq['sndr_rq_db'][-1]:5.2f} dB, INL n_H {rq['inl_lsb']:.3f}, "
+                  f"RQ {rq['rq_inl_lsb']:.3f} LSB", flush=True)
+            for line in result["rq_log"]:
+                print(f"model: seed {result['seed']:2d}: {line.removeprefix('trim: ')}", flush=True)
             results.append(result)
 
         # the sign-off seed on its three lines at its own trim
@@ -469,11 +585,35 @@ def report(corner, parameters, noise, check, results, seeds):
     print(f"sndr_median_db = {figures['sndr_median_db']:.3f}")
     print(f"osdm_gain_db = {figures['osdm_gain_db']:.3f}")
 
+    # re-quantization, the default trim's table
+    rq, series = rq_summary(results)
+    if abs(rq["sndr_sweep_median_db"] - figures["sndr_median_db"]) > 1e-9:
+        raise ModelError(f"the sweep's median SNDR at sigma_OS, {rq['sndr_sweep_median_db']:.3f} dB, is not the "
+                         f"bench's {figures['sndr_median_db']:.3f} dB")
+    saturated = sum(len(result["trims"][DEFAULT_METHOD]["rq_saturated"]) for result in results)
+    print(f"model: RQ tables of the {DEFAULT_METHOD} trim, {saturated} saturated entries over {len(results)} seeds; "
+          "the INL is that of a noiseless ramp across the window")
+    print(f"sndr_rq_pass_seeds = {rq['sndr_rq_pass_seeds']}")
+    print(f"sndr_rq_median_db = {rq['sndr_rq_median_db']:.3f}")
+    print(f"sndr_noiseless_median_db = {rq['noiseless_sndr_median_db']:.3f}")
+    print(f"sndr_rq_noiseless_median_db = {rq['noiseless_sndr_rq_median_db']:.3f}")
+    print(f"inl_lsb = {rq['inl_lsb']:.4f}")
+    print(f"rq_inl_lsb = {rq['rq_inl_lsb']:.4f}")
+    print(f"rq_saturated_entries = {saturated}")
+    for amplitude in AMPLITUDES:
+        name = amplitude_name(amplitude)
+        print(f"sndr_median_db_amplitude_{name} = {rq[f'sndr_median_db_amplitude_{name}']:.3f}")
+        print(f"sndr_rq_median_db_amplitude_{name} = {rq[f'sndr_rq_median_db_amplitude_{name}']:.3f}")
+
     record = {"corner": corner.name, "source": f"model, blocks from the {parameters.source}", "seeds": list(seeds),
               "noise_mv": parameters.noise_mv, "noise_is_estimate": True, "integration_ns": noise["integration_ns"],
               "sigma_os_mv": [result["sigma_os_mv"] for result in results],
               "sndr_db": {method: [result["sndr_db"][method] for result in results] for method in (*METHODS, ONE_REFERENCE)},
-              "figures": figures,
+              "figures": figures | rq,
+              "sndr_rq_db": series["sndr_rq_db"][:, AMPLITUDES.index(1.0)].tolist(),
+              "amplitude_sweep": {"amplitudes_sigma": list(AMPLITUDES), "n_h_db": series["sndr_db"].T.tolist(),
+                                  "rq_db": series["sndr_rq_db"].T.tolist()},
+              "inl_lsb": {"n_h": series["inl_lsb"].tolist(), "rq": series["rq_inl_lsb"].tolist()},
               "threshold_check": {"seed": CHECK_SEED, "method": check["method"],
                                   "codes": {line: int(code) for line, code in check["codes"].items()},
                                   "volts": check["volts"],

@@ -18,7 +18,8 @@ CONFIGURATION = ROOT / "signoff" / "adc.toml"
 FOLDER = ROOT / "doc"
 CAPTIONS = "datasheet_plots.rst"
 COMMAND = "python3 -m window_adc.plots"
-PICTURES = {"ramp": "datasheet_ramp.png", "wake": "datasheet_wake.png", "sndr": "datasheet_sndr.png"}
+PICTURES = {"ramp": "datasheet_ramp.png", "wake": "datasheet_wake.png", "sndr": "datasheet_sndr.png",
+            "sndr_amplitude": "datasheet_sndr_amplitude.png"}
 SNDR_LIMIT_DB = 19
 MAX_CODE = measure.MAX_CODE
 WIDTH_IN = 6.0
@@ -27,6 +28,7 @@ DPI = 100
 SUPPLY_RANGE = (1.0, 1.4)
 SERIES = {"line": "line-choice trim", "searched": "fold, searched shifts", "plain": "plain fold",
           "one_reference": "one reference"}
+RQ_SERIES = "line-choice trim, RQ"
 
 
 class PlotError(ValueError):
@@ -102,7 +104,27 @@ def read_model(path):
     noise = data.get("noise_mv")
     if not isinstance(noise, (int, float)) or isinstance(noise, bool) or not math.isfinite(noise):
         raise PlotError(f"{path}: noise_mv is not a number")
-    return {"corner": data["corner"], "seeds": numbers, "series": series, "noise_mv": float(noise)}
+    sweep = read_sweep(data["amplitude_sweep"], path, numbers.size) if "amplitude_sweep" in data else None
+    rq = number_list(data, "sndr_rq_db", path, numbers.size) if "sndr_rq_db" in data else None
+    return {"corner": data["corner"], "seeds": numbers, "series": series, "noise_mv": float(noise), "sweep": sweep,
+            "rq": rq}
+
+
+def read_sweep(sweep, path, seeds):
+    """Amplitudes in sigma_OS and the median over the seeds of the SNDR of n_H and of RQ at each."""
+    if not isinstance(sweep, dict):
+        raise PlotError(f"{path}: amplitude_sweep is not a record")
+    amplitudes = number_list(sweep, "amplitudes_sigma", path)
+    if np.any(amplitudes <= 0) or np.any(np.diff(amplitudes) <= 0):
+        raise PlotError(f"{path}: the sweep's amplitudes do not rise from above zero")
+    medians = {}
+    for key in ("n_h_db", "rq_db"):
+        rows = sweep.get(key)
+        if not isinstance(rows, list) or len(rows) != amplitudes.size:
+            raise PlotError(f"{path}: amplitude_sweep has no {key} row for each of {amplitudes.size} amplitudes")
+        values = [number_list({key: row}, key, path, seeds) for row in rows]
+        medians[key] = np.median(np.array(values), axis=1)
+    return {"amplitudes": amplitudes, "n_h": medians["n_h_db"], "rq": medians["rq_db"]}
 
 
 def wake_supply(data, release):
@@ -192,12 +214,30 @@ def plot_sndr(model, path):
     markers = {"line": "o", "searched": "D", "plain": "s", "one_reference": "x"}
     for key, values in model["series"].items():
         axis.plot(model["seeds"], values, linestyle="none", marker=markers[key], markersize=4, label=SERIES[key])
+    if model.get("rq") is not None:
+        axis.plot(model["seeds"], model["rq"], linestyle="none", marker="^", markersize=4, label=RQ_SERIES)
     axis.axhline(SNDR_LIMIT_DB, color="tab:red", linestyle="--", label=f"limit {SNDR_LIMIT_DB} dB")
     axis.set_xlabel("seed")
     axis.xaxis.set_major_locator(MaxNLocator(integer=True))
     axis.set_ylabel("SNDR (dB)")
     axis.set_title(f"model at {model['corner']}, noise {model['noise_mv']:g} mV", fontsize=9)
     axis.legend(fontsize=8, ncol=5, loc="upper center", bbox_to_anchor=(0.5, -0.25))
+    axis.grid(alpha=0.3)
+    save(fig, path)
+
+
+def plot_sndr_amplitude(model, path):
+    fig, axes = figure(1)
+    axis = axes[0, 0]
+    sweep = model["sweep"]
+    axis.plot(sweep["amplitudes"], sweep["n_h"], marker="o", markersize=4, label="n_H")
+    axis.plot(sweep["amplitudes"], sweep["rq"], marker="s", markersize=4, label="RQ")
+    axis.axhline(SNDR_LIMIT_DB, color="tab:red", linestyle="--", label=f"limit {SNDR_LIMIT_DB} dB")
+    axis.set_xlabel("amplitude (sigma_OS)")
+    axis.set_ylabel("median SNDR (dB)")
+    axis.set_title(f"model at {model['corner']}, median of {model['seeds'].size} seeds, noise {model['noise_mv']:g} mV",
+                   fontsize=9)
+    axis.legend(fontsize=8, loc="lower right")
     axis.grid(alpha=0.3)
     save(fig, path)
 
@@ -232,10 +272,23 @@ def captions(label, made, sources):
         lines += [f".. figure:: {PICTURES['sndr']}", "   :alt: SNDR of each seed with and without the technique", "",
                   *caption(f"SNDR at 1 MHz and an amplitude of sigma_OS of each of {model['seeds'].size} seeds,"
                            f" from the model at {model['corner']} (run: {label}), with three references after"
-                           f" each trim and with one reference. The dashed line is the specification's"
-                           f" {SNDR_LIMIT_DB} dB."), ""]
+                           f" each trim and with one reference"
+                           + (", and of the re-quantized code RQ after the line-choice trim" if model.get("rq") is not None else "")
+                           + f". The dashed line is the specification's {SNDR_LIMIT_DB} dB."), ""]
     else:
         lines += ["The SNDR plot of the seeds was not made, because no model output was given.", ""]
+    if "sndr_amplitude" in made:
+        model = made["sndr_amplitude"]
+        lines += [f".. figure:: {PICTURES['sndr_amplitude']}", "   :alt: SNDR against the amplitude with and without RQ",
+                  "",
+                  *caption(f"Median SNDR at 1 MHz of {model['seeds'].size} seeds against the sine's amplitude, from"
+                           f" the model at {model['corner']} with noise (run: {label}), of n_H and of the"
+                           " re-quantized code RQ of the same samples. The dashed line is the specification's"
+                           f" {SNDR_LIMIT_DB} dB at an amplitude of sigma_OS."), ""]
+    elif "sndr" in made:
+        lines += ["The SNDR plot against the amplitude was not made, because the model output holds no sweep.", ""]
+    else:
+        lines += ["The SNDR plot against the amplitude was not made, because no model output was given.", ""]
     return "\n".join(lines).rstrip() + "\n"
 
 
@@ -271,6 +324,11 @@ def main(argv=None):
             print(f"plots: SNDR from {args.model}", flush=True)
             made["sndr"] = read_model(args.model)
             plot_sndr(made["sndr"], out / PICTURES["sndr"])
+            if made["sndr"]["sweep"] is not None:
+                made["sndr_amplitude"] = made["sndr"]
+                plot_sndr_amplitude(made["sndr_amplitude"], out / PICTURES["sndr_amplitude"])
+            else:
+                print(f"plots: {args.model} holds no amplitude sweep", flush=True)
         for name, picture in PICTURES.items():
             if name not in made and (out / picture).exists():
                 print(f"plots: removing {out / picture}, which this run does not make", flush=True)

@@ -16,13 +16,15 @@ from .trim_flow import trim_flow
 
 SLICES = 31
 CYCLES = 40
-LEAD_CYCLES = 3
+# VALID comes up in the fifth lead cycle and RQ_VALID one cycle later, before the ramp starts
+LEAD_CYCLES = 5
 LATENCY_CYCLES = 2
 SEGMENTS = 1
 VALID_DUE = 5
 PERIOD = 20e-9
 FIRST_EDGE = 10e-9
 LINES = ("CP", "CN", "UP", "UN", "DP", "DN")
+RQ_BITS = range(8, -1, -1)
 
 
 def ramp_inputs(low_mv, high_mv):
@@ -66,7 +68,7 @@ def ramp_deck(corner, seed, result, folder, reltol=1e-3, first=0, stop=CYCLES, l
              spice.header(corner), spice.cells(corner)]
 
     # logic co-simulation
-    lines.append(spice.logic_cosim(folder))
+    lines.append(spice.logic_cosim(folder, rq_table(result)))
 
     # supplies, reference and clock through their sources' impedance
     lines += [f"vdda vdda 0 {vdd:g}", f"vdd vdd 0 {vdd:g}", f"vref vref_source 0 {corner.param('vref'):g}",
@@ -92,7 +94,8 @@ def ramp_deck(corner, seed, result, folder, reltol=1e-3, first=0, stop=CYCLES, l
     # simulator gives PD no rising edge at time zero.
     lines += ["xadc vdda 0 vref inp inn clock pd", "+ " + " ".join(sel), "+ " + " ".join(codes),
               "+ " + " ".join(dout), "+ adc_core",
-              "xlogic clock reset " + " ".join(dout) + " nh4 nh3 nh2 nh1 nh0 valid vdd 0 adc_logic_cosim"]
+              "xlogic clock reset 0 0 0 " + " ".join(dout)
+              + " nh4 nh3 nh2 nh1 nh0 valid rq8 rq7 rq6 rq5 rq4 rq3 rq2 rq1 rq0 rq_valid vdd 0 adc_logic_cosim"]
 
     # start the latches decided, not at their metastable point
     lines.append(".ic " + " ".join(f"v({node})=0" for node in dout))
@@ -100,7 +103,7 @@ def ramp_deck(corner, seed, result, folder, reltol=1e-3, first=0, stop=CYCLES, l
     # mismatch of every slice and buffer
     prefixes = mismatch.macro_prefixes()
     saved = ["v(inp)", "v(inn)", "v(clock)", *[f"v({node})" for node in dout],
-             *[f"v(nh{bit})" for bit in range(4, -1, -1)], "v(valid)"]
+             *[f"v(nh{bit})" for bit in range(4, -1, -1)], "v(valid)", *[f"v(rq{bit})" for bit in RQ_BITS], "v(rq_valid)"]
     window = (FIRST_EDGE + lead * PERIOD, FIRST_EDGE + (lead + stop - first) * PERIOD)
     # The default reltol and KLU keep the 2,700-device macro to about 1.2 CPU s a simulated ns at ss, where
     # the sparse solver took more than five times as long.
@@ -138,6 +141,8 @@ def run_ramp(corner, seed, result, folder, reltol=1e-3, count=SEGMENTS, lead=LEA
             "bits": np.concatenate([part["bits"] for part in parts], axis=1),
             "n_h": np.concatenate([part["n_h"] for part in parts]),
             "valid": np.concatenate([part["valid"] for part in parts]),
+            "rq": np.concatenate([part["rq"] for part in parts]),
+            "rq_valid": np.concatenate([part["rq_valid"] for part in parts]),
             "iavdd_a": float(np.dot(cycles, [part["iavdd_a"] for part in parts]) / cycles.sum()),
             "cpu_s": float(sum(part["cpu_s"] for part in parts)),
             "segment_cpu_s": [part["cpu_s"] for part in parts]}
@@ -146,7 +151,7 @@ def run_ramp(corner, seed, result, folder, reltol=1e-3, count=SEGMENTS, lead=LEA
 def ramp_samples(corner, folder, inputs, text, cpu, lead=LEAD_CYCLES, count=CYCLES):
     """Decisions, codes and current of one macro run, sampled cycle by cycle."""
     names = ["inp", "inn", "clock", *[f"dout{index}" for index in range(SLICES - 1, -1, -1)],
-             *[f"nh{bit}" for bit in range(4, -1, -1)], "valid"]
+             *[f"nh{bit}" for bit in range(4, -1, -1)], "valid", *[f"rq{bit}" for bit in RQ_BITS], "rq_valid"]
     data = measure.read_wrdata(folder / "ramp.txt", names)
     current = -spice.values(text, "iavdd")["iavdd"]
     half = corner.vdd / 2
@@ -162,8 +167,46 @@ def ramp_samples(corner, folder, inputs, text, cpu, lead=LEAD_CYCLES, count=CYCL
     valid = np.interp(registered, data["time"], data["valid"]) > half
     valid_from(valid)
     applied = np.interp(decided, data["time"], data["inp"] - data["inn"]) * 1000
+
+    # sample RQ one rising edge after n_H, as 9-bit two's complement
+    requantized = registered[ramp] + PERIOD
+    rq = signed_codes(measure.sample_codes(data, [f"rq{bit}" for bit in RQ_BITS], requantized, half, len(RQ_BITS)))
+    rq_valid = np.interp(requantized, data["time"], data["rq_valid"]) > half
     return {"inputs_mv": applied[ramp], "bits": bits[:, ramp], "n_h": n_h, "valid": valid[ramp],
-            "iavdd_a": current, "cpu_s": cpu}
+            "rq": rq, "rq_valid": rq_valid, "iavdd_a": current, "cpu_s": cpu}
+
+
+def signed_codes(codes, bits=len(RQ_BITS)):
+    """Unsigned codes of a two's-complement word as signed integers."""
+    codes = np.asarray(codes, dtype=int)
+    if codes.size and (codes.min() < 0 or codes.max() >= 1 << bits):
+        raise measure.MeasureError(f"a code beyond {bits} bits")
+    return np.where(codes >= 1 << (bits - 1), codes - (1 << bits), codes)
+
+
+def rq_table(result):
+    """The trim's re-quantization table, or one made from its trimmed thresholds if it has none."""
+    final = result["final"]
+    if "rq_table" in final:
+        return [int(entry) for entry in final["rq_table"]]
+    return list(trim.requantization(result["trimmed_mv"], final["sigma_os_mv"]).entries)
+
+
+def rq_figures(n_h, rq, rq_valid, inputs_mv, table, lsb_mv):
+    """rms INL in LSB of n_H and of RQ / 8 on the ramp, and the cycles whose RQ is not table[n_H].
+
+    RQ must be valid on every cycle of the ramp, because the table is preset before the run.
+    """
+    n_h, rq, flags = np.asarray(n_h, dtype=int), np.asarray(rq, dtype=int), np.asarray(rq_valid, dtype=bool)
+    if not n_h.size == rq.size == flags.size == len(inputs_mv):
+        raise measure.MeasureError(f"{n_h.size} codes, {rq.size} RQ samples and {len(inputs_mv)} inputs")
+    if not flags.all():
+        raise measure.MeasureError(f"RQ_VALID low on {int((~flags).sum())} cycles of the ramp")
+    expected = np.asarray(table, dtype=int)[n_h]
+    mismatches = int(np.sum(rq != expected))
+    inl = model.ramp_inl(n_h, inputs_mv, lsb_mv)
+    inl_rq = model.ramp_inl(rq / trim.RQ_FRACTION, inputs_mv, lsb_mv)
+    return inl, inl_rq, mismatches
 
 
 def valid_from(valid):
@@ -277,6 +320,15 @@ def main(argv=None):
     print(f"code_drops = {measure.code_drops(ramp['n_h'])}")
     print(f"iavdd_ma = {ramp['iavdd_a'] * 1000:.4f}")
 
+    # compare RQ with n_H on the same ramp
+    table = rq_table(result)
+    lsb = 2 * result["final"]["sigma_os_mv"] / SLICES
+    inl, inl_rq, mismatches = rq_figures(ramp["n_h"], ramp["rq"], ramp["rq_valid"], ramp["inputs_mv"], table, lsb)
+    print(f"rq: {' '.join(str(code) for code in ramp['rq'])}")
+    print(f"nh_inl_lsb = {inl:.4f}")
+    print(f"rq_inl_lsb = {inl_rq:.4f}")
+    print(f"rq_table_mismatches = {mismatches}")
+
     # compare the noiseless model with the transistors
     predicted = model_codes(result, ramp["inputs_mv"])
     agreement = rms_codes(predicted, ramp["n_h"])
@@ -288,7 +340,9 @@ def main(argv=None):
                                                   "code_drops": measure.code_drops(ramp["n_h"]),
                                                   "inputs_mv": ramp["inputs_mv"].tolist(),
                                                   "model_n_h": predicted.tolist(), "model_rms_codes": agreement,
-                                                  "iavdd_ma": ramp["iavdd_a"] * 1000, "cpu_s": ramp["cpu_s"]}, indent=1) + "\n")
+                                                  "iavdd_ma": ramp["iavdd_a"] * 1000, "cpu_s": ramp["cpu_s"],
+                                                  "rq": ramp["rq"].tolist(), "rq_table": table, "nh_inl_lsb": inl,
+                                                  "rq_inl_lsb": inl_rq, "rq_table_mismatches": mismatches}, indent=1) + "\n")
 
 
 if __name__ == "__main__":

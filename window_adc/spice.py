@@ -1,6 +1,7 @@
 """ngspice runs for the ADC tooling."""
 
 import dataclasses
+import numbers
 import os
 import re
 import subprocess
@@ -15,6 +16,10 @@ MODELS = "ihp-sg13g2/libs.tech/ngspice/models"
 OPTIONS = ".option method=gear reltol=1e-4"
 # largest step of the macro decks
 MACRO_STEP_NS = 0.2
+# re-quantization table preset in the co-simulated logic
+RQ_TABLE = "rq_table.hex"
+RQ_ENTRIES = 32
+RQ_MIN, RQ_MAX = -256, 255
 
 ERROR = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|Timestep too small|"
                    r"no such command|is not a valid .* line, ignored|^Undefined parameter|Unable to open input file|"
@@ -118,17 +123,38 @@ def cells(corner, extra=("adc_core",), blocks=BLOCKS):
     return "\n".join(lines) + "\n"
 
 
-def logic_cosim(folder):
+def write_table(path, entries):
+    """Write a re-quantization table as $readmemh text: line n holds entry n as 9-bit two's complement."""
+    entries = list(entries)
+    if len(entries) != RQ_ENTRIES:
+        raise SpiceError(f"a re-quantization table has {RQ_ENTRIES} entries, not {len(entries)}")
+    for index, entry in enumerate(entries):
+        if isinstance(entry, bool) or not isinstance(entry, numbers.Integral):
+            raise SpiceError(f"entry {index} of the re-quantization table is {entry!r}, not an integer")
+        if not RQ_MIN <= entry <= RQ_MAX:
+            raise SpiceError(f"entry {index} of the re-quantization table, {entry}, lies outside {RQ_MIN} to {RQ_MAX}")
+    Path(path).write_text("".join(f"{int(entry) & 0x1FF:03x}\n" for entry in entries))
+
+
+def logic_cosim(folder, table=None):
     """The logic's co-simulation wrapper for a deck run in folder, with the Icarus image linked there.
 
     ngspice lowers the case of sim_args paths, so the image is linked into the run folder by a short name.
+    A table of 32 entries is written into the folder and preset at time zero; without one, RQ_VALID stays low.
     """
-    link = Path(folder) / "adc_logic.vvp"
+    folder = Path(folder)
+    link = folder / "adc_logic.vvp"
     link.parent.mkdir(parents=True, exist_ok=True)
     link.unlink(missing_ok=True)
     link.symlink_to(ROOT / "build" / "rtl" / "adc_logic.vvp")
+    arguments = '"./adc_logic.vvp"'
+    (folder / RQ_TABLE).unlink(missing_ok=True)
+    if table is not None:
+        write_table(folder / RQ_TABLE, table)
+        # Start the file name with ./, because ngspice reads =name in a model line as a parameter.
+        arguments += f' "+rq_table=./{RQ_TABLE}"'
     text = (ROOT / "benches" / "adc_logic_cosim.inc").read_text()
-    return text.replace("$ROOT/build/rtl/adc_logic.vvp", "./adc_logic.vvp")
+    return text.replace('"$ROOT/build/rtl/adc_logic.vvp"', arguments)
 
 
 def environment():

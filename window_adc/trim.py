@@ -27,6 +27,11 @@ MEDIAN_LIMIT_MV = 1000 * TAP_STEP
 ROUNDS = 3
 SHIFTED_LINES = ("U", "D")
 LINE_CODES = {"U": ("UP", "UN"), "D": ("DP", "DN"), "C": ("CP", "CN")}
+RQ_ENTRIES = SLICES + 1
+RQ_BITS = 9
+RQ_FRACTION = 8
+RQ_MIN = -(1 << (RQ_BITS - 1))
+RQ_MAX = (1 << (RQ_BITS - 1)) - 1
 
 
 class TrimError(ValueError):
@@ -76,7 +81,10 @@ def nominal_tables(vcm=VCM):
 
 
 def checked_thresholds(thresholds_mv):
-    values = np.asarray(list(thresholds_mv), dtype=float)
+    try:
+        values = np.asarray(list(thresholds_mv), dtype=float)
+    except (TypeError, ValueError):
+        raise TrimError("a threshold is not a number") from None
     if values.shape != (SLICES,):
         raise TrimError(f"need {SLICES} thresholds, got {values.size}")
     if not np.all(np.isfinite(values)):
@@ -551,3 +559,45 @@ def trim_rounds(thresholds_mv, measure, tables=None, method=DEFAULT_METHOD, roun
         + (f", below {MIN_SPAN} codes, the widest span found" if final.span_short else ""))
     return Rounds(final=final, chosen_round=history[best]["round"], rounds=records, gains=final_gains,
                   bisections=bisections)
+
+
+@dataclasses.dataclass(frozen=True)
+class Requantization:
+    entries: tuple
+    median_mv: float
+    lsb_mv: float
+    saturated: tuple
+
+    def as_dict(self):
+        return dataclasses.asdict(self)
+
+
+def requantization(thresholds_mv, sigma_os_mv, log=print):
+    """The RQ table of n_H = 0..31 from the trimmed thresholds, in LSB/8 about their median.
+
+    Entry n is the midpoint of the sorted thresholds t(n) and t(n + 1), and entries 0 and 31 lie half a mean
+    step beyond t(1) and t(31). The LSB is 2 sigma_OS / 31. An entry beyond the 9-bit range saturates and
+    is logged.
+    """
+    values = np.sort(checked_thresholds(thresholds_mv))
+    if not isinstance(sigma_os_mv, (int, float)) or not math.isfinite(sigma_os_mv) or sigma_os_mv <= 0:
+        raise TrimError(f"sigma_OS of {sigma_os_mv!r} mV")
+    step = (values[-1] - values[0]) / (SLICES - 1)
+    if step <= 0:
+        raise TrimError("the thresholds have no spread")
+    median = float(values[SLICES // 2])
+    lsb = 2 * sigma_os_mv / SLICES
+
+    # midpoints and the two end entries
+    points = np.concatenate(([values[0] - step / 2], (values[:-1] + values[1:]) / 2, [values[-1] + step / 2]))
+    scaled = RQ_FRACTION * (points - median) / lsb
+
+    # round half up, then saturate
+    rounded = np.floor(scaled + 0.5).astype(int)
+    entries = np.clip(rounded, RQ_MIN, RQ_MAX)
+    saturated = tuple(int(number) for number in np.flatnonzero(entries != rounded))
+    for number in saturated:
+        log(f"trim: RQ entry {number} at {scaled[number] / RQ_FRACTION:+.3f} LSB saturates at {entries[number]:+d}")
+    return Requantization(entries=tuple(int(entry) for entry in entries), median_mv=median, lsb_mv=float(lsb),
+                          saturated=saturated)
+

@@ -61,13 +61,22 @@ def trim_flow(corner, seed, folder, workers=None, method=trim.DEFAULT_METHOD):
                               workers=workers, expected={index: final.thresholds_mv[index] for index in stay})
     for index in moved:
         found[index] = final.thresholds_mv[index]
+    trimmed = [found[index] for index in range(SLICES)]
+
+    # re-quantization table from the trimmed thresholds
+    table = trim.requantization(trimmed, final.sigma_os_mv)
+    print(f"trim: RQ table about the trimmed median {table.median_mv:+.2f} mV, LSB {table.lsb_mv:.3f} mV, "
+          f"entries {table.entries[0]:+d} to {table.entries[-1]:+d}, {len(table.saturated)} saturated", flush=True)
+    folder.mkdir(parents=True, exist_ok=True)
+    spice.write_table(folder / spice.RQ_TABLE, table.entries)
+    final_record = final.as_dict() | {"rq_table": list(table.entries), "rq_saturated": list(table.saturated),
+                                      "rq_median_mv": table.median_mv, "rq_lsb_mv": table.lsb_mv}
     result = {"corner": corner.name, "seed": seed, "source": "schematic", "method": method,
               "tables_v": {line: list(map(float, values)) for line, values in tables.items()},
               "centre_mv": centre_list, "rounds": list(rounds.rounds), "chosen_round": rounds.chosen_round,
               "bisections": list(rounds.bisections),
               "gains": {line: {str(index): float(gain) for index, gain in gains.items()} for line, gains in rounds.gains.items()},
-              "final": final.as_dict(), "trimmed_mv": [found[index] for index in range(SLICES)]}
-    folder.mkdir(parents=True, exist_ok=True)
+              "final": final_record, "trimmed_mv": trimmed}
     (folder / "trim.json").write_text(json.dumps(result, indent=1) + "\n")
     return result
 
@@ -87,7 +96,8 @@ def main(argv=None):
     final = result["final"]
     print(f"trim: codes {final['codes']}", flush=True)
     print(f"trim: selects {''.join(final['selects'])} (slice 0 first)", flush=True)
-    print(f"trim: written to {folder / 'trim.json'}", flush=True)
+    print(f"trim: RQ table {' '.join(f'{entry:+d}' for entry in final['rq_table'])}", flush=True)
+    print(f"trim: written to {folder / 'trim.json'} and {folder / spice.RQ_TABLE}", flush=True)
 
 
 if __name__ == "__main__":
