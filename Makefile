@@ -45,11 +45,12 @@ sndr:
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-# sign off the drawn slice, then the macro around it, and fail if either fails
-signoff: rtl build/slice/slice.gds
+# sign off the drawn slice and buffer, then the macro around them, and fail if any fails
+signoff: rtl build/slice/slice.gds build/refbuf/refbuf.gds
 	$(SIGNOFF) run signoff/slice.toml; slice=$$?; \
+	$(SIGNOFF) run signoff/refbuf.toml; refbuf=$$?; \
 	$(SIGNOFF) run signoff/adc.toml; adc=$$?; \
-	test $$slice -eq 0 && test $$adc -eq 0
+	test $$slice -eq 0 && test $$refbuf -eq 0 && test $$adc -eq 0
 
 test: pytest signoff
 	@cat signoff/pending
