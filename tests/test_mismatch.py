@@ -162,3 +162,53 @@ def test_extracted_device_with_three_terminals_fails():
     text = (CASES / "mismatch_extracted.spice").read_text().replace("X1 OUT A xpair_tail VSS", "X1 OUT A xpair_tail")
     with pytest.raises(mismatch.NetlistError, match="terminals"):
         mismatch.map_extracted("slice", library("mismatch_small.spice"), extracted(text)["slice"])
+
+
+def drawn_buffer(text=None):
+    return extracted(text if text is not None else (CASES / "refbuf_extracted.spice").read_text())["refbuf"]
+
+
+def test_drawn_buffer_maps_its_fingers_by_their_nets():
+    mapped, dummies = mismatch.map_extracted("refbuf", mismatch.load_library(), drawn_buffer())
+    fingers = {}
+    for instance, path in mapped.items():
+        fingers.setdefault(path, set()).add(instance)
+    print({path: sorted(instances) for path, instances in sorted(fingers.items())})
+    assert fingers["xm1"] == {"x3", "x21"} and fingers["xm2"] == {"x17", "x33"}
+    assert fingers["xm5"] == {"x13", "x19"} and fingers["xm8"] == {"x22"}
+    assert fingers["xm6"] == {"x9", "x20", "x25"} and len(fingers["xm7"]) == 9 and len(fingers["xm9"]) == 6
+    assert len(fingers) == 12
+    assert dummies == ["x0", "x8", "x26", "x27"]
+
+
+def test_macro_buffers_take_their_schematic_draw():
+    parsed = mismatch.load_library()
+    text = (CASES / "refbuf_extracted.spice").read_text()
+    prefixes = mismatch.macro_prefixes()
+    schematic = {path: values for path, _, *values in mismatch.draws(5, prefixes, parsed, "")}
+    drawn = {path: values for path, _, *values in mismatch.draws(5, prefixes, parsed, text)}
+
+    # every finger takes its schematic device's draw, the dummies none
+    mapped, dummies = mismatch.map_extracted("refbuf", parsed, drawn_buffer())
+    for line in ("cp", "cn", "up", "un", "dp", "dn"):
+        prefix = f"xadc.xbuf{line}."
+        print(f"checking {prefix}: {len(mapped)} fingers, {len(dummies)} dummies")
+        assert sorted(path for path in drawn if path.startswith(prefix)) == sorted(prefix + instance for instance in mapped)
+        for instance, path in mapped.items():
+            assert drawn[prefix + instance] == schematic[prefix + path]
+    assert drawn["xadc.xbufcp.x13"] == drawn["xadc.xbufcp.x19"] != drawn["xadc.xbufcn.x13"]
+    assert drawn["xadc.xbufcp.x3"] != drawn["xadc.xbufcp.x17"]
+
+    # the slices are still drawn on their schematic
+    assert all(drawn[path] == schematic[path] for path in schematic if ".xslice" in path)
+
+    # the draw follows the buffer's key, not its place in the netlist
+    key = mismatch.draw(5, "buffer_dn/xm5", mismatch.Device("xm5", "sg13_lv_nmos", 20e-6, 0.5e-6))
+    assert tuple(drawn["xadc.xbufdn.x19"]) == pytest.approx(key)
+
+
+def test_drawn_buffer_missing_its_tail_fails():
+    text = (CASES / "refbuf_extracted.spice").read_text()
+    text = text.replace("X13 tail VBN tail_foot", "X13 tail VBN VSS").replace("X19 tail_foot VBN tail", "X19 VSS VBN tail")
+    with pytest.raises(mismatch.NetlistError, match="xm5"):
+        mismatch.alter_lines(5, {"xadc.xbufcp": "buffer_cp"}, netlist=text)

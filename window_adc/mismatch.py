@@ -14,6 +14,8 @@ NMOS = "sg13_lv_nmos"
 PMOS = "sg13_lv_pmos"
 PELGROM = {NMOS: (3.9e-3, 0.5e-2), PMOS: (2.2e-3, 0.33e-2)}
 PASSIVES = {"rppd", "cap_cmim"}
+# LVS lets the drawn width of a device differ by 1%
+WIDTH_TOLERANCE = 0.01
 KEY_SUBCIRCUITS = {"slice": "slice", "buffer": "refbuf"}
 SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?[a-z]*$")
@@ -167,7 +169,7 @@ def map_extracted(subcircuit, library, extracted):
     extracted is a flat list of instance words as parsed from the extracted subcircuit. Drain and source
     may be swapped, and split fingers all map to their one schematic device. Extracted devices whose nets
     match no schematic device (shorted dummies) are returned apart; a schematic device with no extracted
-    match, or two schematic devices on the same nets, is an error.
+    match or whose fingers do not add up to its width, or two schematic devices on the same nets, is an error.
     """
     schematic = {}
     for path, model, *nets in terminals(subcircuit, library):
@@ -190,6 +192,19 @@ def map_extracted(subcircuit, library, extracted):
             mapped[instance] = path
     if missing := sorted(set(schematic.values()) - set(mapped.values())):
         raise NetlistError(f"no extracted device for {', '.join(missing)}")
+
+    # check that the fingers add up to their schematic device
+    drawn = dict.fromkeys(schematic.values(), 0.0)
+    for words in extracted:
+        if words[0] in mapped:
+            params = dict(word.split("=", 1) for word in words if "=" in word)
+            if "w" not in params:
+                raise NetlistError(f"extracted {words[0]} has no width")
+            drawn[mapped[words[0]]] += spice_number(params["w"]) * (spice_number(params["m"]) if "m" in params else 1.0)
+    for device in devices(subcircuit, library):
+        if abs(drawn[device.path] - device.w * device.m) > WIDTH_TOLERANCE * device.w * device.m:
+            raise NetlistError(f"{device.path} is drawn {drawn[device.path] * 1e6:g} um wide, "
+                               f"not {device.w * device.m * 1e6:g} um")
     return mapped, dummies
 
 
