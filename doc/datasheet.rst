@@ -14,7 +14,7 @@ bursts you can put the macro into power-down, and it returns valid codes within 
 The macro contains a constant-gm bias with start-up, an rppd resistor-string ladder fed from VREF with six
 5-bit tap muxes, six unity-gain buffers driving the three differential reference lines (REFC, REFU and
 REFD), a clock driver, 31 slices (reference selector, comparator and SR latch) and the output logic, a
-pipelined Wallace-tree ones adder with a VALID flag.
+pipelined Wallace-tree ones adder with a VALID flag and a re-quantization table that maps n_H to RQ.
 
 Pins
 ----
@@ -54,6 +54,19 @@ Pins
    * - VALID
      - output
      - high when NH holds a settled conversion, low in power-down
+   * - RQ[8:0]
+     - output
+     - re-quantized code of NH from the table, two's complement in LSB/8 about the trimmed median, one
+       cycle after NH, and 0 while RQ_VALID is low
+   * - RQ_VALID
+     - output
+     - high when RQ holds a code: a whole table loaded, no load running and VALID high
+   * - RQ_LOAD, RQ_DATA
+     - input
+     - serial load of the table on the rising CLK edges while RQ_LOAD is high (see Re-quantization)
+   * - RST
+     - input
+     - asynchronous reset of the table's load state, active high; PD leaves the table as it is
 
 Operating conditions
 --------------------
@@ -156,6 +169,50 @@ The trim runs in this order:
 simulation of the ladder and buffers at that corner. ``make ramp`` then runs the whole trimmed macro, with
 the logic co-simulated, on a 40-cycle ramp across plus and minus sigma_OS.
 
+Model
+-----
+
+window_adc/model.py computes n_H from the comparators' own trip points: comparator k decides high when the
+input, less its line's reference differential times its gain ratio g_ref/g_in, exceeds its trip point
+plus noise. The model bench (``model``, at ss) simulates its parameters at the corner: each slice device's
+shift of the trip point on the three lines (the extracted slice), the pair device's current against its
+gate, the ladder's taps through its muxes and every seed's six buffers at DC, and the comparator's noise,
+1.13 mV rms at ss, an estimate from .noise, because ngspice has no periodic noise analysis. A seed's trip
+points then follow from its own draw through a balance of the two pairs' currents. The bench checks that
+balance on the sign-off seed: it bisects seed 7's 31 slices on REFC, REFU and REFD at the seed's own trim
+codes, and the balance lies within 1.03 mV rms of the 93 trip points (row model_threshold_rms, at
+most 1.5 mV). For each of the fixed seeds 1 to 50 the bench runs the same trims as the transistors and
+gives the SNDR of a 1.013 MHz sine of amplitude sigma_OS, coherently sampled at 50 MS/s, with noise:
+
+.. list-table::
+   :header-rows: 1
+
+   * - trim at ss (model)
+     - seeds of 50 at 19 dB or more
+     - median SNDR
+   * - one reference, every slice on REFC
+     - 8
+     - 17.12 dB
+   * - plain fold, shifts of 2 sigma_OS
+     - 11
+     - 17.87 dB
+   * - fold of five and five, searched shifts
+     - 38
+     - 21.07 dB
+   * - line trim (the default)
+     - 50
+     - 22.69 dB
+
+The default trim extends the technique of "An offset distribution modification technique of stochastic
+flash ADC", Section 2. The outer slices still move toward the centre, but an inner slice may move toward
+the centre too where that raises the sine's SNDR, and single-slice line changes alternate with a search
+over the REFU and REFD codes, keeping the span's aim of 30 codes, its floor of 28 and the trimmed median
+within one ladder step of the centre. On the transistors it moved 11 to 15 slices of seeds 1, 2, 3 and 7
+at ss, by shifts of 0.6 to 2 sigma_OS, where the fold moves ten by about two. The fold with searched shifts passes in 38 seeds, short of the 45
+that sndr_yield asks for, because it always moves exactly the five lowest and five highest slices, so a
+seed whose thresholds crowd just inside the window keeps its random INL ("Design notes", section Model).
+``make sndr SEEDS=50`` runs the same bench outside sign-off with a line for each seed.
+
 Power-down and wake-up
 ----------------------
 
@@ -181,6 +238,36 @@ sigma_OS from one conversion to the next, and release PD just after a rising edg
 wake time) and just before one (``wake_early``, where VALID comes soonest). The count of five cycles is the
 RTL parameter VALID_CYCLES. A smaller count flags unsettled codes, as "Design notes", section Macro,
 records.
+
+Re-quantization
+---------------
+
+RQ is n_H mapped through a table of 32 entries of 9 bits, a two's-complement code of the input about the
+trimmed median in units of LSB/8, where the LSB is 2 sigma_OS / 31 (plus and minus 32 LSB). The trim
+writes entry n as the midpoint of the sorted trimmed thresholds t(n) and t(n + 1), entries 0 and 31 half
+a mean step beyond the outermost thresholds, and saturates an entry beyond the range. ``make trim`` writes
+the entries into trim.json and as rq_table.hex, one line an entry with three hex digits, entry 0 first.
+
+To load the table, hold RQ_LOAD high for exactly 288 rising CLK edges and shift in the entries on RQ_DATA,
+entry 0 first and each entry MSB first. RQ_LOAD and RQ_DATA must change 0 to 4 ns after a rising edge.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Rising CLK edge
+     - Event
+   * - 1
+     - RQ_LOAD seen high: bit 1 (entry 0, bit 8) is taken and RQ_VALID falls
+   * - 2 to 288
+     - bits 2 to 288; bit k is entry (k - 1) div 9, bit 8 - (k - 1) mod 9
+   * - 289
+     - RQ_LOAD seen low after exactly 288 bits: the table counts as loaded
+   * - 290
+     - first valid RQ (with VALID high), the entry of the NH of the cycle before
+
+A load that is cut short, runs past 288 bits or is stopped by PD leaves RQ_VALID low until a whole load.
+RST clears the load state. PD clears RQ and RQ_VALID but leaves the table loaded, so a burst wakes without
+a reload, and RQ_VALID follows VALID one cycle later.
 
 Input drive
 -----------
@@ -242,6 +329,149 @@ area:
 The sign-off runs use seed 7. Rows that sample the kit's own mismatch (the mismatch rows below) do not take
 the seeded draw.
 
+Mismatch by seed
+~~~~~~~~~~~~~~~~
+
+The thresholds are the comparators' own offsets, so every simulation that depends on them uses one draw.
+``window_adc.mismatch`` draws, for a seed and a device path relative to its slice or buffer
+(``slice5/xcmp.xm1``), a threshold shift and a current-factor error from the kit's Pelgrom coefficients and
+writes them as ``alter`` lines of delvto and factuo. The coefficients are those of the kit's
+sg13g2_moslv_mismatch.lib (3.9 mV um and 0.5% um for sg13_lv_nmos, 2.2 mV um and 0.33% um for
+sg13_lv_pmos) in the release whose changelog is dated 2024-10-14, and the thresholds follow them. The
+single-slice benches and the macro name slice k alike, so both see the same offsets, and the ramp bench
+prints for every slice the distance between its flip point on the ramp and its bisected trip point.
+
+Extraction renumbers the slice's devices and draws the tail in two fingers, so on an extracted slice the
+draw finds each device by its model and terminal nets (gate, bulk and the drain-source pair, which
+extraction keeps) and gives both fingers their schematic device's draw. The two dummies get none. The
+draw reads the netlist that is simulated ($SIGNOFF_NETLIST under signoff, or SLICE_NETLIST), so the
+single-slice bench and the macro see the same offsets on the extracted slice too. Benches that draw the
+kit's own mismatch (a row's samples) take no seeded draw.
+
+Other seeds
+~~~~~~~~~~~
+
+``make seeds`` trims and ramps the macro at ss for seeds 1 to 3 side by side, with the extracted slice and
+the line trim (run on the tree of commit af4e9e4). Every seed meets conversion_span with no code drop,
+but seeds 1 and 2 miss the 3 mV of flip_distance, which the sign-off judges on seed 7 alone. Their slices
+on REFU flip 1.5 to 4 mV below their bisected trip points, more for a larger REFU shift, so the shifted
+lines give a few percent less shift in the macro than in the single-slice bench. The miss stands in
+signoff/pending ("Design notes", section Macro).
+
+.. list-table::
+   :header-rows: 1
+
+   * - seed
+     - sigma_OS
+     - span
+     - code drops
+     - worst flip distance
+   * - 1
+     - 28.4 mV
+     - 29 codes
+     - 0
+     - 3.49 mV (slice 17 on REFU), missed
+   * - 2
+     - 29.2 mV
+     - 30 codes
+     - 0
+     - 3.96 mV (slice 26 on REFU), missed
+   * - 3
+     - 26.1 mV
+     - 31 codes
+     - 0
+     - 2.23 mV (slice 13 on REFU)
+   * - 7 (sign-off)
+     - 27.3 mV
+     - 30 codes
+     - 0
+     - 2.14 mV (slice 13 on REFU)
+
+Crossings
+~~~~~~~~~
+
+``make crossings`` runs each block's shortest bench on the schematic at the crossings of the ranges that the
+corners leave out (ff at 1.08 V and 105 C, ss at 1.32 V and -40 C, ss transistors with bcs resistors and
+capacitors at 1.08 V and -40 C, ff transistors with wcs passives at 1.32 V and 105 C) and the wake bench at
+ff, 1.08 V and 105 C. doc/crossings.rst holds the table, which the run writes. Its run on commit 5724a9a
+(the only change in that tree was the table itself) met every row, with no failed run.
+
+Logic verification
+------------------
+
+The logic's testbench (benches/logic/) compares the RTL cycle by cycle with a reference model written
+apart from it, over every DOUT pattern class, random words from a fixed seed, the PD release swept over
+the clock period in 0.25 ns steps and PD asserted mid-stream. For the re-quantizer it loads whole tables
+with -256 and +255 at the range's ends and checks RQ against NH for every count, and it cuts loads at 1,
+100 and 287 bits, runs loads of 289 and 800 bits, loads during conversion, stops a reload by PD with the
+clock stopped, asserts RST mid-stream and keeps the table through power-down. The reset test checks every
+output, RQ and RQ_VALID included, for an unknown or floating value after RST and after power-down. ``python3 -m window_adc.logic_flow`` runs the
+kit's stock ORFS flow on adc_logic at 50 MHz with the constraints in flow/, times the routed logic at the
+slow and fast corners in separate OpenROAD sessions and reads the detailed router's DRC report.
+
+Planted faults
+--------------
+
+Each fault is a patch under tests/faults/ that signoff applies to a copy of the project, and each must
+turn a met row into a failed one. In the sign-off run of the Results below all six were caught.
+
+.. list-table::
+   :header-rows: 1
+
+   * - fault
+     - caught by
+   * - the bias start-up device takes its gate from VBN
+     - bias_startup
+   * - two reference lines swapped in the slice layout script
+     - lvs of the slice
+   * - the UP and DN tap muxes list the string taps from the top down
+     - model_shift_reach (model's ladder)
+   * - a dropped carry in the adder tree
+     - logic_bench
+   * - the re-quantization table read one entry off
+     - logic_bench
+   * - the input pair's gates crossed on one finger in the buffer layout script
+     - lvs of the buffer
+
+Slice layout
+------------
+
+layout/slice.py draws the slice with the kit's PCells in one cell 10 um wide, so that slices abut in a row.
+From the bottom it holds the SR latch, the comparator's PMOS row, its latch NMOS, the input and reference
+pairs, the tail and kickback capacitors, the six transmission gates of the selector and the select decode.
+The comparator is mirrored about the cell's middle. The input and reference pairs sit in one
+common-centroid row with a dummy at each end (dummy, xm1, xm2, xm4, xm3, dummy), and the two kickback
+capacitors sit at the two ends of the tail row. The reference lines, INP, INN and CLK run across the cell on
+Metal4, VDD and VSS on Metal3 tied by Metal5 straps, and a VSS line on Metal4 shields the reference lines
+from the tail's clock line. The ports are labelled on metal in the top cell. The GDS is built under
+build/slice/ and is never committed. tests/faults/slice_swapped_reference_lines.patch swaps two reference
+lines in the script, and LVS catches it.
+
+.. figure:: slice_layout.png
+   :alt: slice layout
+
+   The slice as drawn by layout/slice.py, 10.00 by 30.46 um, pictured by layout/plot.py with the Metal4 and
+   Metal5 lines across the cell hidden (``make doc/slice_layout.png`` on the layout that is signed off).
+
+Reference buffer layout
+-----------------------
+
+layout/refbuf.py draws the reference buffer with the kit's PCells in one cell 24.6 um wide and 60.8 um
+high. From the bottom it holds the tail and sink with their foot switches, the input pair beside the PD
+inverter's NMOS, the PMOS row in its N-well, and the Miller capacitor with the zero resistor at its side.
+The input pair sits in one common-centroid row of 10/1 um fingers (dummy, xm1, xm2, xm2, xm1, dummy), and
+the mirror sits between two dummies in the PMOS row. The capacitor's Metal5 plate is OUT and its TopMetal1
+plate is zc. The ports are labelled on metal in the top cell. ``make refbuf`` draws it and runs ``signoff run
+signoff/refbuf.toml``, which checks DRC and LVS and runs refbuf_ac on the extracted buffer at every
+corner; tests/faults/refbuf_crossed_pair_gates.patch crosses the pair's gates on one finger, and LVS
+catches it. The macro benches still simulate the buffer's schematic (signoff/pending).
+
+.. figure:: refbuf_layout.png
+   :alt: reference buffer layout
+
+   The reference buffer as drawn by layout/refbuf.py, 24.60 by 60.80 um, pictured by layout/plot.py
+   (``make doc/refbuf_layout.png``).
+
 Results
 -------
 
@@ -256,9 +486,3 @@ Plots
 -----
 
 .. include:: datasheet_plots.rst
-
-.. figure:: slice_layout.png
-   :alt: slice layout
-
-   The slice as drawn by layout/slice.py, 10.00 by 30.46 um, pictured by layout/plot.py with the Metal4 and
-   Metal5 lines across the cell hidden (``make doc/slice_layout.png`` on the layout that is signed off).

@@ -349,6 +349,19 @@ Seeded mismatch on extracted devices
    device's mismatch weighs. The single-slice bench and the macro both take the extracted netlist, so
    they still see the same offsets.
 
+Drawn buffer and the bias start-up
+   With the drawn buffer in the macro's configuration (its layout key in signoff/adc.toml, ``signoff sim``
+   of bias_start), the tail current at ss took 105.2 ns to stay within 5% against 46.25 ns on the
+   schematic, so bias_startup would miss its 100 ns. The tail current settles by 180 ns after the supply
+   ramp and then bumps again when the output stages turn on and the six sinks, which share VBN with the
+   tails, couple the outputs' slewing into VBN. The bump reaches +5.0% on the drawn buffer against +3.9% on
+   the schematic, right at the edge of the band. A MIM capacitor on VBN of 1.35 or 2.7 pF (30 by 30 um
+   once and twice) slowed VBN's own start and gave 149 and 168 ns. The buffer keeps no layout key in the
+   macro's configuration until a fix holds, and signoff/pending records it. On the same drawn buffers
+   buffer_offset gave 2.91 mV (worst of 10 samples), the tail headroom 139.8 mV, the phase margin 61.1,
+   62.9 and 58.4 degrees at tt, ss and ff, the wake at tt 144.83 ns and the model's figures at ss were
+   unchanged.
+
 Logic
 -----
 
@@ -471,6 +484,31 @@ Reversed shift taps as a planted fault
    copy), so the project row model_shift_reach (at least 80 mV, twice the widest sigma_OS of the
    specification) catches it.
 
+Re-quantization
+---------------
+
+Table entries next to far thresholds
+   The table takes entry n as the midpoint of the sorted trimmed thresholds t(n) and t(n + 1). After the
+   line trim 46 of the model's 50 seeds at ss keep one to four thresholds beyond the window, where they
+   cost n_H nothing, but the midpoint next to such a threshold places a whole code many LSB from the
+   inputs that reach it inside the window. With RQ, 38 seeds of 50 reach 19 dB against 50 for n_H, while
+   the median rises from 22.69 to 22.75 dB and the median INL falls from 0.75 to 0.61 LSB (``signoff sim``
+   of the model bench at ss); seed 6 falls from 22.37 to 11.67 dB. Clamping the thresholds to the median
+   plus and minus (sigma_OS + LSB/2) before the midpoints gave 50 seeds, a median of 24.26 dB and an INL of
+   0.54 LSB on the same seeds, computed from that run's tables outside the bench. The table keeps the
+   midpoint rule of the plan for now.
+
+Table read and load count
+   A table read written as a part-select with a variable offset synthesised to 2,509 cells in Yosys,
+   against 1,228 for the same read from a packed array indexed by NH, so the logic reads the packed array.
+   The load's bit count stops one past 288, because a 9-bit count would wrap from an 800-bit load back to a
+   whole one.
+
+Table file in the co-simulation
+   ngspice's d_cosim hands extra sim_args to the Icarus image, so the macro decks preset the table through
+   the plusarg +rq_table. Its path must start with ``./``, because ngspice reads ``=name`` in a model line as
+   a parameter and stops.
+
 CI time
 -------
 
@@ -486,7 +524,16 @@ Sign-off on two cores
    and four ngspice runs of their own, and the bisections as many as ``os.cpu_count()`` reports, which
    ignores the affinity. Under signoff a bench now runs at most half its cores in parallel (one on two
    cores), and outside it every core. The ``.ci/run`` of commit 6d9bae2 pinned to two cores then took 43.5
-   minutes and 86.1 CPU minutes, where the ramp's macro run took 616 to 739 CPU seconds a corner.
+   minutes and 86.1 CPU minutes, where the ramp's macro run took 616 to 739 CPU seconds a corner. With the
+   re-quantizer, the drawn buffer's own sign-off and two more lead cycles on the ramp, that of commit a2029df
+   took 46.4 minutes and 91.8 CPU minutes.
+
+Run time of the macro decks
+   The whole macro holds about 2,700 PSP devices. Its decks use ngspice's KLU solver at a relative
+   tolerance of 1e-3; at tt the ramp at 1e-4 gave the same decision of every slice in every cycle
+   (schematic, seed 7). In the ``.ci/run`` of commit 6d9bae2 pinned to two cores the macro part of the
+   ramp bench took 684, 739 and 616 CPU seconds at tt, ss and ff, each ramp bench with its trim 13 to 16
+   minutes, a wake run 225 to 311 s and the model bench 359 s.
 
 Trapezoidal integration in the macro decks
    The macro's time goes almost all into loading the PSP devices (98 of 115 s in a wake run), so the count

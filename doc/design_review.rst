@@ -278,6 +278,22 @@ table gives the fix and the run that covers each.
        prints that it never flipped.
      - Run: ``tests/test_measure.py`` with a slice that never flips, in both orders; ``flip_distance`` at
        every corner (2.38, 2.14 and 2.21 mV at tt, ss and ff in the sign-off run of commit 6d9bae2; seeds 1 and 2 at ss gave 3.49 and 3.96 mV with ``make seeds``, which stands in signoff/pending).
+   * - W2
+     - high
+     - An 8-bit RQ of 5 integer bits spans 32 LSB, one more than the window, while after the trim one to
+       three thresholds lie beyond the window, and the plan did not say whether an entry wraps or clips.
+     - RQ is 9 bits signed about the median, 6 integer and 3 fractional bits (plus and minus 32 LSB), and
+       the trim saturates an entry beyond that and prints it.
+     - Run: ``tests/test_requantization.py`` with thresholds beyond the window on both sides; the logic's
+       testbench loads tables with -256 and +255 at both ends of the range.
+   * - W3
+     - high
+     - A reload stopped by PD with the clock stopped woke with a mixed table and RQ_VALID high, and an
+       uncleared bit count let the next load rotate the table and still count as whole.
+     - The bit count clears while RQ_LOAD is low and stops one past 288; the loaded flag clears on RST and
+       when RQ_LOAD rises, and sets only when RQ_LOAD falls after exactly 288 bits.
+     - Run: ``logic_bench`` with loads cut at 1, 100 and 287 bits, loads of 289 and 800 bits and a reload
+       stopped after 100 bits by PD with the clock stopped, all with RQ_VALID low afterwards.
    * - W4
      - medium-high
      - Gain ratios that depend on the codes can make a repeated bisection cycle between two shift pairs.

@@ -7,8 +7,10 @@ comparators are minimum-length StrongARM latches without preamplifier, and their
 thresholds. After a foreground trim, each comparator whose offset lies beyond plus or minus sigma_OS is
 switched to a reference shifted by about 2 sigma_OS toward the centre, which flattens the threshold density
 across the window (offset distribution modification, from "An offset distribution modification technique of
-stochastic flash ADC", Sections 2 and 3). The macro sleeps between light-load bursts and is specified to
-return valid codes within 200 ns of waking.
+stochastic flash ADC", Sections 2 and 3). The default trim extends the technique: besides the outer
+comparators it also moves inner ones toward the centre where that raises the SNDR, and it chooses the
+shifts by the SNDR of a sine (the datasheet, section Trim). The macro sleeps between light-load bursts
+and is specified to return valid codes within 200 ns of waking.
 
 ```
  VREF --+-- rppd string --[PD switch]-- VSSA
@@ -21,13 +23,14 @@ return valid codes within 200 ns of waking.
  VINP/VINN ----> 31 x slice = selector (3-way TG, SEL[2k+1:2k]) -> comparator (StrongARM) -> SR latch -> DOUT[k]
  CLK ---> clock driver (gated by PD) ---------+
                                   DOUT[30:0] -> logic: capture, Wallace-tree ones adder, valid -> NH[4:0], VALID
+                                                  re-quantization table (32 x 9 bits) -> RQ[8:0], RQ_VALID
 ```
 
 ## Results
 
-The figures below come from one `.ci/run` of commit 6d9bae2 in a fresh clone with an empty HOME, pinned to
-two cores (`taskset -c 0,1 bash .ci/run`): `signoff run signoff/slice.toml` and `signoff run
-signoff/adc.toml` both ended SIGNOFF PASS. Every macro row simulates the 31 slices as drawn and extracted
+The figures below come from one `.ci/run` of commit a2029df in a fresh clone with an empty HOME, pinned to
+two cores (`taskset -c 0,1 bash .ci/run`): `signoff run signoff/slice.toml`, `signoff run
+signoff/refbuf.toml` and `signoff run signoff/adc.toml` all ended SIGNOFF PASS. Every macro row simulates the 31 slices as drawn and extracted
 (capacitance only) with the other blocks as schematics, and uses mismatch seed 7 where the seed's draw is
 used. The model's rows come from the model bench at ss, whose block runs use the same extracted slice, and
 the logic's rows from the RTL in Icarus and the routed logic in the kit's stock OpenROAD flow. The limits
@@ -49,6 +52,7 @@ limit at the worst corner. doc/datasheet.rst gives every row of the same run in 
 | slice_resolve_mismatch, worst of 10 samples | 4 ns or less | | 3.65 ns | | 0.35 ns |
 | offset_spread, sigma of the trip point over 30 samples | 20 to 40 mV | 30.4 mV | | | 9.6 mV |
 | buffer_phase_margin, worse of no slice and 31 slices on the line | 50 degrees or more | 61.8 | 63.8 | 59.1 | 9.1 degrees (ff) |
+| buffer_phase_margin_extracted, the drawn buffer alone (signoff/refbuf.toml) | 50 degrees or more | 61.2 | 63.0 | 58.5 | 8.5 degrees (ff) |
 | bias_startup, buffer tail current within 5% after the later of supply ramp and PD release, with the real lines | 100 ns or less | 44.2 ns | 46.3 ns | 34.5 ns | 53.7 ns (ss) |
 | buffer_offset (project), worst offset over the ladder range, 10 samples | 5 mV or less | | 3.78 mV | | 1.22 mV |
 | buffer_tail_headroom (project), tail V_DS less V_DS,sat at 0.536 V | 100 mV or more | | 139.8 mV | | 39.8 mV |
@@ -59,12 +63,15 @@ limit at the worst corner. doc/datasheet.rst gives every row of the same run in 
 | osdm_gain (stretch, model), median SNDR gain over one reference | 3 dB or more | | 5.58 dB | | 2.58 dB |
 | sndr_median (project, model), median SNDR of the 50 seeds | 19 dB or more | | 22.69 dB | | 3.69 dB |
 | model_threshold_rms (project, model), balance against 93 bisected trip points of seed 7 | 1.5 mV or less | | 1.03 mV | | 0.47 mV |
+| sndr_rq_median (project, model), median SNDR of RQ of the 50 seeds | 19 dB or more | | 22.75 dB | | 3.75 dB |
+| rq_inl (project, model), median rms INL of RQ on a uniform ramp | 1 LSB or less | | 0.61 LSB | | 0.39 LSB |
+| ramp_rq_table (project), ramp cycles whose RQ is not the table's entry of n_H | 0 | 0 | 0 | 0 | 0 |
 | model_shift_reach (project), shift of REFU and REFD toward the centre, model's ladder | 80 mV or more | | 122.0 mV | | 42.0 mV |
 | model_shift_step (project), least step of a shifted line's shift | 0.5 mV or more | | 1.97 mV | | 1.47 mV |
 | logic_bench, failed cycles of the logic's self-checking testbench (RTL) | 0 | 0 | | | 0 |
 | logic_reset, unknown outputs after reset and power-down (RTL in Icarus) | 0 | 0 | | | 0 |
-| flow_setup_slack, routed logic at the slow and fast corners, 5% derate | 0 ns or more | 5.88 ns | | | 5.88 ns |
-| flow_hold_slack, the same | 0 ns or more | 0.118 ns | | | 0.118 ns |
+| flow_setup_slack, routed logic at the slow and fast corners, 5% derate | 0 ns or more | 6.06 ns | | | 6.06 ns |
+| flow_hold_slack, the same | 0 ns or more | 0.122 ns | | | 0.122 ns |
 | flow_route_violations, detailed-route DRC violations | 0 | 0 | | | 0 |
 
 The slice alone, as drawn (`signoff run signoff/slice.toml` in the same run), resolves 1 mV beyond its trip
@@ -90,88 +97,41 @@ synchronised release, sets both wake times. The bias start-up row times the tail
 its real line; the buffer's supply current, which also carries its line's slewing from VDD, settles within
 5% in 71.9, 113.3 and 56.4 ns at tt, ss and ff.
 
-### Mismatch seeds
+### Re-quantization
 
-`make seeds` trims and ramps the macro at ss for seeds 1 to 3 side by side, with the extracted slice and
-the line trim (run on the tree of commit af4e9e4). Every seed meets conversion_span with no code drop,
-but seeds 1 and 2 miss the 3 mV of flip_distance, which the sign-off judges on seed 7 alone. Their slices
-on REFU flip 1.5 to 4 mV below their bisected trip points, more for a larger REFU shift, so the shifted
-lines give a few percent less shift in the macro than in the single-slice bench. The miss stands in
-signoff/pending ("Design notes", section Macro).
+RQ is n_H mapped through a table of 32 entries, a 9-bit two's-complement code of the input about the
+trimmed median in units of LSB/8 (LSB = 2 sigma_OS / 31), which the trim writes from the trimmed
+thresholds and which you load serially through RQ_LOAD and RQ_DATA. The datasheet, section
+Re-quantization, gives the table's format and the load sequence.
 
-| seed | sigma_OS | span | code drops | worst flip distance |
-|---|---|---|---|---|
-| 1 | 28.4 mV | 29 codes | 0 | 3.49 mV (slice 17 on REFU), missed |
-| 2 | 29.2 mV | 30 codes | 0 | 3.96 mV (slice 26 on REFU), missed |
-| 3 | 26.1 mV | 31 codes | 0 | 2.23 mV (slice 13 on REFU) |
-| 7 (sign-off) | 27.3 mV | 30 codes | 0 | 2.14 mV (slice 13 on REFU) |
+The model bench gives, for the 50 seeds at ss with the line trim and noise (sign-off run above):
 
-### Crossings
-
-`make crossings` runs each block's shortest bench on the schematic at the crossings of the ranges that the
-corners leave out (ff at 1.08 V and 105 C, ss at 1.32 V and -40 C, ss transistors with bcs resistors and
-capacitors at 1.08 V and -40 C, ff transistors with wcs passives at 1.32 V and 105 C) and the wake bench at
-ff, 1.08 V and 105 C. doc/crossings.rst holds the table, which the run writes. Its run on commit 5724a9a
-(the only change in that tree was the table itself) met every row, with no failed run.
-
-### Model
-
-window_adc/model.py computes n_H from the comparators' own trip points: comparator k decides high when the
-input, less its line's reference differential times its gain ratio g_ref/g_in, exceeds its trip point
-plus noise. The model bench (`model`, at ss) simulates its parameters at the corner: each slice device's
-shift of the trip point on the three lines (the extracted slice), the pair device's current against its
-gate, the ladder's taps through its muxes and every seed's six buffers at DC, and the comparator's noise,
-1.13 mV rms at ss, an estimate from .noise, because ngspice has no periodic noise analysis. A seed's trip
-points then follow from its own draw through a balance of the two pairs' currents. The bench checks that
-balance on the sign-off seed: it bisects seed 7's 31 slices on REFC, REFU and REFD at the seed's own trim
-codes, and the balance lies within 1.03 mV rms of the 93 trip points (row model_threshold_rms, at
-most 1.5 mV). For each of the fixed seeds 1 to 50 the bench runs the same trims as the transistors and
-gives the SNDR of a 1.013 MHz sine of amplitude sigma_OS, coherently sampled at 50 MS/s, with noise:
-
-| trim at ss (model) | seeds of 50 at 19 dB or more | median SNDR |
+| figure (model, ss, median of 50 seeds) | n_H | RQ |
 |---|---|---|
-| one reference, every slice on REFC | 8 | 17.12 dB |
-| plain fold, shifts of 2 sigma_OS | 11 | 17.87 dB |
-| fold of five and five, searched shifts | 38 | 21.07 dB |
-| line trim (the default) | 50 | 22.69 dB |
+| SNDR at an amplitude of sigma_OS | 22.69 dB | 22.75 dB |
+| seeds at 19 dB or more | 50 | 38 |
+| SNDR without noise | 23.50 dB | 24.02 dB |
+| SNDR at 0.5, 0.3 and 0.1 sigma_OS | 17.19, 13.60, 6.38 dB | 18.44, 13.97, 5.42 dB |
+| rms INL of a uniform ramp across the window | 0.75 LSB | 0.61 LSB |
 
-The default trim extends the technique of "An offset distribution modification technique of stochastic
-flash ADC", Section 2. The outer slices still move toward the centre, but an inner slice may move toward
-the centre too where that raises the sine's SNDR, and single-slice line changes alternate with a search
-over the REFU and REFD codes, keeping the span's aim of 30 codes, its floor of 28 and the trimmed median
-within one ladder step of the centre. On the transistors it moved 11 to 15 slices of seeds 1, 2, 3 and 7
-at ss, by shifts of 0.6 to 2 sigma_OS, where the fold moves ten by about two. The fold with searched shifts passes in 38 seeds, short of the 45
-that sndr_yield asks for, because it always moves exactly the five lowest and five highest slices, so a
-seed whose thresholds crowd just inside the window keeps its random INL ("Design notes", section Model).
-`make sndr SEEDS=50` runs the same bench outside sign-off with a line for each seed.
+RQ gains little, because the comparators' noise now limits the code. The midpoint rule also misplaces
+the outer codes of a seed whose thresholds lie beyond the window, so fewer seeds pass with RQ than with
+n_H (the design notes, section Re-quantization). On the transistors' ramp, where the logic in the
+co-simulation holds the trim's table, RQ matched the table's entry of n_H in every cycle at every corner,
+and its rms INL was 0.89, 0.63 and 0.73 LSB at tt, ss and ff against 0.97, 0.82 and 0.70 LSB for n_H.
 
-### Logic
-
-The logic's testbench (benches/logic/) compares the RTL cycle by cycle with a reference model written
-apart from it, over every DOUT pattern class, random words from a fixed seed, the PD release swept over
-the clock period in 0.25 ns steps and PD asserted mid-stream. The reset test checks every output for an
-unknown or floating value after reset and after power-down. `python3 -m window_adc.logic_flow` runs the
-kit's stock ORFS flow on adc_logic at 50 MHz with the constraints in flow/, times the routed logic at the
-slow and fast corners in separate OpenROAD sessions and reads the detailed router's DRC report.
-
-### Planted faults
-
-Each fault is a patch under tests/faults/ that signoff applies to a copy of the project, and each must
-turn a met row into a failed one. In the run above all four were caught.
-
-| fault | caught by |
-|---|---|
-| the bias start-up device takes its gate from VBN | bias_startup |
-| two reference lines swapped in the slice layout script | lvs of the slice |
-| the UP and DN tap muxes list the string taps from the top down | model_shift_reach (model's ladder) |
-| a dropped carry in the adder tree | logic_bench |
+The datasheet (under doc/) describes the trim, the model with its trims side by side, the other mismatch
+seeds, the crossings of the ranges, the logic's verification, the planted faults and both layouts, with
+every row of the run above. The design notes record the failures met on the way with their causes and
+fixes, and the design review the review of the plan.
 
 ## Before a release
 
 signoff/pending holds what still stands: the ladder's tap settling from the power-down state against the
 plan's budget (102 ns against 30 ns, while the wake rows are met), the stretch row wake_100ns (144.8 ns),
-the flip distance of seeds 1 and 2 with the line trim (3.49 and 3.96 mV against 3 mV), and the parts not
-built yet (re-quantization and the reference buffer's layout). No release is cut while a row stands there.
+the flip distance of seeds 1 and 2 with the line trim (3.49 and 3.96 mV against 3 mV), and the drawn
+reference buffer in the macro benches, which still simulate its schematic. No release is cut while a row
+stands there.
 
 ## Pins
 
@@ -186,6 +146,10 @@ built yet (re-quantization and the reference buffer's layout). No release is cut
 | CODE_CP, CODE_CN, CODE_UP, CODE_UN, CODE_DP, CODE_DN [4:0] | input | ladder tap of each buffer input |
 | NH[4:0] | output | count of high comparators, registered 1.5 cycles after the capture edge |
 | VALID | output | high when NH is a settled conversion, low in power-down |
+| RQ[8:0] | output | re-quantized code of NH, two's complement in LSB/8 about the trimmed median, one cycle after NH |
+| RQ_VALID | output | high when RQ holds a code: a whole table loaded, no load running and VALID high |
+| RQ_LOAD, RQ_DATA | input | serial load of the 32 x 9-bit table on the rising CLK edges while RQ_LOAD is high |
+| RST | input | asynchronous reset of the table's load state, active high (power-on reset); PD leaves the table as it is |
 
 A comparator k decides high when (VINP - VINN) - (REFkP - REFkN) exceeds its own offset, so its threshold is
 the differential reference of its line plus its offset. The ladder's taps lie at VCM + (k - 32) x 2 mV
@@ -216,8 +180,9 @@ python3 -m pip install -r requirements.txt && make ramp
 make test
 ```
 
-`make test` runs the pytest suite, draws the slice, runs `signoff run signoff/slice.toml` and `signoff run
-signoff/adc.toml`, and prints `signoff/pending`. The last line of a sign-off run is its verdict, and only
+`make test` runs the pytest suite, draws the slice and the reference buffer, runs `signoff run
+signoff/slice.toml`, `signoff run signoff/refbuf.toml` and `signoff run signoff/adc.toml`, and prints
+`signoff/pending`. The last line of a sign-off run is its verdict, and only
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`,
 the one list of figures not yet met and parts of the specification not yet built, each with its reason.
 
@@ -229,6 +194,7 @@ the one list of figures not yet met and parts of the specification not yet built
 | `make ramp-unequal` | the same ramp with 600 Ohm on VINP and 100 Ohm on VINN | build/ramp/ |
 | `make wake` | PD released from the power-down steady state just after (`wake`) and just before (`wake_early`) a rising clock edge | build/wake/ |
 | `make slice` | draws the slice (layout/slice.py), its picture doc/slice_layout.png, and signs it off | build/slice/, build/signoff/slice/ |
+| `make refbuf` | draws the reference buffer (layout/refbuf.py), its picture doc/refbuf_layout.png, and signs it off | build/refbuf/, build/signoff/refbuf/ |
 | `make seeds` | extracts the slice and ramps seeds 1 to 3 at ss on it, side by side | build/seeds/ |
 | `make crossings` | each block's shortest bench at the crossings of the ranges, written to doc/crossings.rst | build/crossings/ |
 | `make sndr SEEDS=50` | the model bench at ss (`CORNER` to change it): block runs, then every seed's trims and SNDR | build/model/ |
@@ -236,58 +202,20 @@ the one list of figures not yet met and parts of the specification not yet built
 | `make logic-reset` | the logic's reset test, in Icarus | build/logic/ |
 | `make flow` | the logic through the kit's stock OpenROAD flow, with its slacks and route violations | build/flow/ |
 | `make datasheet LABEL="..."` | doc/datasheet_rows.rst and the datasheet's plots from a sign-off run's outputs, named by LABEL | doc/ |
-| `make test` | pytest, then both sign-offs | build/signoff/ |
+| `make test` | pytest, then the three sign-offs | build/signoff/ |
 
 `CORNER` is tt, ss or ff (default tt), `SEED` the mismatch seed (default 7) and `WORKERS` the number of
 parallel ngspice runs (default: every core). Each ngspice run uses one thread. Outside signoff the benches
 take the slice's schematic, unless `SLICE_NETLIST` names its extracted netlist (`signoff extract
 signoff/slice.toml slice` writes build/extracted/slice.spice).
 
-## Slice layout
-
-![slice layout](doc/slice_layout.png)
-
-layout/slice.py draws the slice with the kit's PCells in one cell 10 um wide, so that slices abut in a row.
-From the bottom it holds the SR latch, the comparator's PMOS row, its latch NMOS, the input and reference
-pairs, the tail and kickback capacitors, the six transmission gates of the selector and the select decode.
-The comparator is mirrored about the cell's middle. The input and reference pairs sit in one
-common-centroid row with a dummy at each end (dummy, xm1, xm2, xm4, xm3, dummy), and the two kickback
-capacitors sit at the two ends of the tail row. The reference lines, INP, INN and CLK run across the cell on
-Metal4, VDD and VSS on Metal3 tied by Metal5 straps, and a VSS line on Metal4 shields the reference lines
-from the tail's clock line. The ports are labelled on metal in the top cell. The GDS is built under
-build/slice/ and is never committed. tests/faults/slice_swapped_reference_lines.patch swaps two reference
-lines in the script, and LVS catches it.
-
-## Mismatch by seed
-
-The thresholds are the comparators' own offsets, so every simulation that depends on them uses one draw.
-`window_adc.mismatch` draws, for a seed and a device path relative to its slice or buffer
-(`slice5/xcmp.xm1`), a threshold shift and a current-factor error from the kit's Pelgrom coefficients and
-writes them as `alter` lines of delvto and factuo. The coefficients are those of the kit's
-sg13g2_moslv_mismatch.lib (3.9 mV um and 0.5% um for sg13_lv_nmos, 2.2 mV um and 0.33% um for
-sg13_lv_pmos) in the release whose changelog is dated 2024-10-14, and the thresholds follow them. The
-single-slice benches and the macro name slice k alike, so both see the same offsets, and the ramp bench
-prints for every slice the distance between its flip point on the ramp and its bisected trip point.
-
-Extraction renumbers the slice's devices and draws the tail in two fingers, so on an extracted slice the
-draw finds each device by its model and terminal nets (gate, bulk and the drain-source pair, which
-extraction keeps) and gives both fingers their schematic device's draw. The two dummies get none. The
-draw reads the netlist that is simulated ($SIGNOFF_NETLIST under signoff, or SLICE_NETLIST), so the
-single-slice bench and the macro see the same offsets on the extracted slice too. Benches that draw the
-kit's own mismatch (a row's samples) take no seeded draw.
-
 ## Run time
 
-The whole macro holds about 2,700 PSP devices. Its decks use ngspice's KLU solver at a relative tolerance of
-1e-3; at tt the ramp at 1e-4 gave the same decision of every slice in every cycle (schematic, seed 7). The
-ramp runs as one macro run with three lead cycles before the ramp, in which VALID comes up.
-
-The `.ci/run` of the results above ran pinned to two cores (`taskset -c 0,1 bash .ci/run` in a fresh clone
-with an empty HOME) and took 43.5 minutes of wall time and 86.1 CPU minutes (user and system, as `times`
-prints them at the end), against the 90 minutes that CI allows on a 2-core machine. The macro part of the
-ramp bench took 684, 739 and 616 CPU seconds at tt, ss and ff, and each ramp bench, trim included, 13 to 16
-minutes. A wake run took 225 to 311 s and the model bench 359 s. signoff runs one bench on each core, and
-under signoff a bench runs at most half the cores' worth of ngspice runs in parallel (one on two cores), so
-the runs do not crowd the cores and slow each other ("Design notes", section CI time).
+The `.ci/run` of the results above, pinned to two cores (`taskset -c 0,1 bash .ci/run` in a fresh clone
+with an empty HOME), took 46.4 minutes of wall time for `make test` and 91.8 CPU minutes (user and system,
+as `times` prints them at the end), against the 90 minutes that CI may take on a 2-core machine. Each
+ramp bench took 13 to 17 minutes, a wake run 4 to 5.5 minutes and the model bench 6 minutes. Under signoff
+a bench runs at most half the cores' worth of ngspice runs in parallel, one on two cores ("Design notes",
+section CI time).
 
 The package list is numpy, scipy, matplotlib (for the datasheet's plots), pytest and klayout.
