@@ -14,7 +14,7 @@ from pathlib import Path
 from . import spice
 
 ROOT = spice.ROOT
-CONFIGURATIONS = [ROOT / "signoff" / "adc.toml", ROOT / "signoff" / "slice.toml"]
+CONFIGURATIONS = [ROOT / "signoff" / "adc.toml", ROOT / "signoff" / "slice.toml", ROOT / "signoff" / "refbuf.toml"]
 REPORTS = ROOT / "build" / "signoff"
 DOCUMENT = ROOT / "doc" / "datasheet_rows.rst"
 COMMAND = "python3 -m window_adc.datasheet"
