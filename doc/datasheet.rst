@@ -464,7 +464,10 @@ the mirror sits between two dummies in the PMOS row. The capacitor's Metal5 plat
 plate is zc. The ports are labelled on metal in the top cell. ``make refbuf`` draws it and runs ``signoff run
 signoff/refbuf.toml``, which checks DRC and LVS and runs refbuf_ac on the extracted buffer at every
 corner; tests/faults/refbuf_crossed_pair_gates.patch crosses the pair's gates on one finger, and LVS
-catches it. The macro benches still simulate the buffer's schematic (signoff/pending).
+catches it. Without mismatch the drawn buffer's largest offset over the ladder's range (0.536 to
+0.664 V) is 0.12, 0.63 and 0.84 mV at tt, ss and ff, the same as the schematic's within 0.1 uV, so the
+layout adds no systematic offset (refbuf_dc on the extracted buffer, run outside CI). The macro benches
+still simulate the buffer's schematic (signoff/pending).
 
 .. figure:: refbuf_layout.png
    :alt: reference buffer layout

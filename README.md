@@ -81,7 +81,8 @@ at ff. The drawn slice is 10.00 by 30.46 um, so 31 slices abut in a row 310 um l
 
 The logic's rows sit in the tt column because they take no SPICE corner: the testbench and reset test run
 the RTL, and the flow times the routed logic with the kit's own slow and fast libraries (hold is tightest
-on the PD synchroniser at the fast corner).
+on the PD synchroniser at the fast corner). The routed logic, re-quantization table included, takes
+35,559 um^2 of cells at 42% utilization.
 
 The ramp bench also prints the trim (sigma_OS of seed 7 is 30.9 mV at tt, 27.3 mV at ss and 33.0 mV at ff,
 with 15, 14 and 13 slices moved), the gain ratio of each moved slice (0.59 to 1.35), each slice's flip
