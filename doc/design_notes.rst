@@ -357,8 +357,8 @@ Drawn buffer and the bias start-up
    tails, couple the outputs' slewing into VBN. The bump reaches +5.0% on the drawn buffer against +3.9% on
    the schematic, right at the edge of the band. A MIM capacitor on VBN of 1.35 or 2.7 pF (30 by 30 um
    once and twice) slowed VBN's own start and gave 149 and 168 ns. The extracted buffer holds 2.0 fF
-   between OUT and VBN, mostly the sink's drain metal beside its gates, and the same deck with that one
-   capacitor taken out gave 53.2 ns, so the coupling that the drawing adds is the cause. The buffer keeps
+   of wiring between OUT and VBN, and the same deck with that one capacitor taken out gave 53.2 ns, so the
+   coupling that the drawing adds is the cause; which shapes make it is not found yet. The buffer keeps
    no layout key in the macro's configuration until a fix holds, and signoff/pending records it. On the same drawn buffers
    buffer_offset gave 2.91 mV (worst of 10 samples), the tail headroom 139.8 mV, the phase margin 61.1,
    62.9 and 58.4 degrees at tt, ss and ff, the wake at tt 144.83 ns and the model's figures at ss were
