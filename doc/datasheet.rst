@@ -181,7 +181,8 @@ gate, the ladder's taps through its muxes and every seed's six buffers at DC, an
 points then follow from its own draw through a balance of the two pairs' currents. The bench checks that
 balance on the sign-off seed: it bisects seed 7's 31 slices on REFC, REFU and REFD at the seed's own trim
 codes, and the balance lies within 1.03 mV rms of the 93 trip points (row model_threshold_rms, at
-most 1.5 mV). For each of the fixed seeds 1 to 50 the bench runs the same trims as the transistors and
+most 1.5 mV). The figures of this section come from the model bench in the sign-off run of commit a2029df,
+with its blocks simulated on the extracted slice. For each of the fixed seeds 1 to 50 the bench runs the same trims as the transistors and
 gives the SNDR of a 1.013 MHz sine of amplitude sigma_OS, coherently sampled at 50 MS/s, with noise:
 
 .. list-table::

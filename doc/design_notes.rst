@@ -506,6 +506,13 @@ Table read and load count
    The load's bit count stops one past 288, because a 9-bit count would wrap from an 800-bit load back to a
    whole one.
 
+RQ_VALID over the ramp's first cycles
+   The first ramp run with the table preset failed its own check, because RQ_VALID was low on the first two
+   of the 40 cycles (tt, ``python3 -m window_adc.ramp --trim``): VALID comes up in the fifth cycle after the
+   logic's release and RQ_VALID one cycle later, while the ramp began after three lead cycles. The ramp now
+   has five lead cycles, so RQ_VALID is high on every cycle of the ramp. The same run gave RQ equal to the
+   table's entry of n_H on every valid cycle.
+
 Table file in the co-simulation
    ngspice's d_cosim hands extra sim_args to the Icarus image, so the macro decks preset the table through
    the plusarg +rq_table. Its path must start with ``./``, because ngspice reads ``=name`` in a model line as
@@ -514,11 +521,19 @@ Table file in the co-simulation
 CI time
 -------
 
+Model ladder bench without its bias
+   In the 8-core sign-off run of the working tree before commit 6d9bae2 the model_ladder bench stopped on
+   an unknown subcircuit, because its levels deck instantiates the bias while its cell list named only the
+   ladder, so its two rows had no figure and the ladder fault was reported as failing without the fault
+   too. The bench now lists the bias and the ladder; at ss it gave a reach of 122.0 mV and a least step of
+   1.97 mV (schematic).
+
 Sign-off on two cores
    The sign-off must finish within 90 minutes pinned to two cores, and the pinned ``.ci/run`` of 9dd3b0a
    took 140.8 minutes and 275 CPU minutes. On 8 cores the same work had taken 163 to 178 CPU minutes, and
    a sign-off run of the line trim 186, in which the ramp's macro run took 1377 to 1652 CPU seconds a
-   corner. Run alone on its cores, the same ramp bench at ss took 870 CPU seconds in all (its macro run
+   corner. Run alone on its cores (``signoff sim`` at ss, extracted slice in schematic blocks), the same
+   ramp bench at ss took 870 CPU seconds in all (its macro run
    692), a wake run at ss 313 and the model bench 357 with one ngspice run at a time, so most of that time
    came from runs sharing cores and memory. A wake deck cut at 120 ns took 74 CPU seconds a run with two
    runs on two cores, 83 with four on two cores and 82 with eight on eight. signoff gives each bench one
@@ -539,7 +554,7 @@ Run time of the macro decks
 
 Trapezoidal integration in the macro decks
    The macro's time goes almost all into loading the PSP devices (98 of 115 s in a wake run), so the count
-   of Newton iterations sets it. The ramp deck at ss with ``method=trap`` in place of gear took 31,653
+   of Newton iterations sets it. The ramp deck at ss (extracted slice, from ``signoff sim``) with ``method=trap`` in place of gear took 31,653
    iterations against 40,036 (591 against 740 CPU seconds) and gave the same decision of every slice in
    every cycle and the same n_H. With trap and a largest step of 0.5 ns two decisions changed, and a
    larger ``trtol`` changed nothing. Trap was tried at ss on one deck only, and gear is the integration

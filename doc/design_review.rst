@@ -308,6 +308,7 @@ table gives the fix and the run that covers each.
      - ``refbuf_ac`` solves with KLU (43 CPU seconds at ss against 462), the trim takes its levels from the
        mux run and one buffer sweep (39 CPU seconds at ss against 191), the bisections judge the first
        decision (5.5 CPU seconds a near search at ss against 13), the ladder fault reruns the short
-       ``model_ladder`` bench in place of the model bench, the ramp runs in one segment, and the longest
-       benches are listed first.
-     - Run: the ``.ci/run`` of commit 6d9bae2 pinned to two cores (clean clone, empty HOME) took 43.5 minutes and 86.1 CPU minutes, with both sign-offs at SIGNOFF PASS; under signoff a bench runs at most half the cores in parallel.
+       ``model_ladder`` bench in place of the model bench, the ramp runs in one segment, the longest
+       benches are listed first, and the macro decks preset the re-quantization table through the
+       co-simulation in place of a serial load of 5.8 us, which the logic's testbench covers.
+     - Run: the ``.ci/run`` of commit 6d9bae2 pinned to two cores (clean clone, empty HOME) took 43.5 minutes and 86.1 CPU minutes, with both sign-offs at SIGNOFF PASS; under signoff a bench runs at most half the cores in parallel. With the re-quantizer and the buffer's own sign-off, that of commit a2029df took 46.4 minutes and 91.8 CPU minutes, all three sign-offs at SIGNOFF PASS.

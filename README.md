@@ -117,8 +117,8 @@ The model bench gives, for the 50 seeds at ss with the line trim and noise (sign
 
 RQ gains little, because the comparators' noise now limits the code. The midpoint rule also misplaces
 the outer codes of a seed whose thresholds lie beyond the window, so fewer seeds pass with RQ than with
-n_H (the design notes, section Re-quantization). On the transistors' ramp, where the logic in the
-co-simulation holds the trim's table, RQ matched the table's entry of n_H in every cycle at every corner,
+n_H (the design notes, section Re-quantization). On the transistors' ramp of the same run (extracted
+slice in schematic blocks), where the logic in the co-simulation holds the trim's table, RQ matched the table's entry of n_H in every cycle at every corner,
 and its rms INL was 0.89, 0.63 and 0.73 LSB at tt, ss and ff against 0.97, 0.82 and 0.70 LSB for n_H.
 
 The datasheet (under doc/) describes the trim, the model with its trims side by side, the other mismatch
