@@ -90,6 +90,17 @@ def tap(kind, x, y, w, l):
     top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(db.DVector(snap(x - w / 2), snap(y - l / 2)))))
 
 
+def ring(x1, y1, x2, y2):
+    """A ptap1 ring 0.3 um wide inside the box, its Metal1 closed at the corners."""
+    side = 0.3
+    for y in (y1, y2 - side):
+        tap("ptap1", (x1 + x2) / 2, y + side / 2, x2 - x1, side)
+        rect("Metal1", x1 + 0.02, y + 0.02, x2 - 0.02, y + side - 0.02)
+    for x in (x1, x2 - side):
+        tap("ptap1", x + side / 2, (y1 + y2) / 2, side, y2 - y1 - 2 * side)
+        rect("Metal1", x + 0.02, y1 + 0.02, x + side - 0.02, y2 - 0.02)
+
+
 # Wires
 
 def via(x, y, low, high):
@@ -210,6 +221,13 @@ d1 = nmos(10, 14.0, yn2, l=1)
 for device in (d0, d1):
     dummy(device, 1)
     tie(device.x, y_vss2)
+
+# Ring the pair and its dummies with a substrate tie of their own, against the comparators' substrate noise
+ring_left, ring_right = 1.5, 15.5
+ring(ring_left, 15.2, ring_right, 27.3)
+for x in (ring_left + 0.15, ring_right - 0.15):
+    tie(x, y_vss2)
+
 # tail, n1 and n2 of the pair
 net(y_tail, (m5.x, 12.5), (a1.R, y_tail), (b1.L, y_tail), (b2.R, y_tail), (a2.L, y_tail))
 net(y_n1, (a1.L, y_n1), (a2.R, y_n1))
@@ -236,34 +254,37 @@ x_pd = 19.5
 net(y_pd, gate(mi1n, 1))
 track(y_pd, mi1n.x, x_pd)
 
-# substrate ties
-for x in (1.2, 22.8):
-    tap("ptap1", x, y_vss2, 0.78, 0.3)
-    tie(x, y_vss2)
+# substrate tie
+tap("ptap1", 22.8, y_vss2, 0.78, 0.3)
+tie(22.8, y_vss2)
 
 # ---------------------------------------------------------------------------------------------------------
-# PMOS row: the mirror between two dummies, the output device, the output lift and the PD inverter's pmos
+# PMOS row: the mirror between two dummies, the output device in the mirror's 2 um fingers, a well tie, the
+# output lift and the PD inverter's pmos
 yp = 33.5
 y_n2p, y_pdp, y_outp, y_vdd, y_pdbp = 30.5, 31.5, 33.0, 34.0, 35.8
 rail("VDD", y_vdd)
-rect("NWell", 0.4, 28.9, 17.6, 38.0)
+rect("NWell", 0.4, 28.9, 22.4, 38.0)
 d2 = pmos(2, 3.0, yp, l=0.5)
 m3 = pmos(2, 4.4, yp, l=0.5)    # n1 n1 VDD
 m4 = pmos(2, 5.8, yp, l=0.5)    # n2 n1 VDD
 d3 = pmos(2, 7.2, yp, l=0.5)
-m6 = pmos(24, 10.5, yp, l=0.5, ng=3)     # OUT n2 VDD
-m10 = pmos(2, 13.5, yp)         # OUT pdb VDD
-mi1p = pmos(1, 16.5, yp)        # pdb PD VDD
+m6 = pmos(24, 13.44, yp, l=0.5, ng=12)   # OUT n2 VDD
+x_well = 19.54
+m10 = pmos(2, 20.62, yp)        # OUT pdb VDD
+mi1p = pmos(1, 21.65, yp)       # pdb PD VDD
 for device in (d2, d3):
     dummy(device, 1)
     tie(device.x, y_vdd)
 bridge(m3.R, m4.L, y_vdd)
-for x in [(m3.R + m4.L) / 2, m6.terminals[0], m6.terminals[2], m10.L, mi1p.L]:
+for x in [(m3.R + m4.L) / 2, *m6.terminals[0::2], m10.L, mi1p.L]:
     tie(x, y_vdd)
 
-# well tie
+# well ties at the mirror and beside the output device
 tap("ntap1", 1.5, y_vdd, 1.0, 0.52)
-tie(1.5, y_vdd)
+tap("ntap1", x_well, yp, 0.52, 2.0)
+for x in (1.5, x_well):
+    tie(x, y_vdd)
 
 # Tie the mirror gates and its diode under the row
 pad3, pad4 = gate(m3, -1), gate(m4, -1)
@@ -275,8 +296,7 @@ track(y_n1, m3.L, a1.L)
 # Route n2, OUT, pdb and PD along the row
 net(y_n2p, (m4.R, m4.bottom + 0.2), gate(m6, -1))
 track(y_n2p, m4.R, x_n2)
-net(y_outp, (m6.terminals[1], y_outp), (m6.terminals[3], y_outp), (m10.R, y_outp))
-track(y_outp, m6.terminals[1], x_out)
+net(y_outp, *[(x, y_outp) for x in m6.terminals[1::2]], (m10.R, y_outp))
 net(y_pdbp, gate(m10, 1), (mi1p.R, mi1p.bottom + 0.3))
 track(y_pdbp, m10.x, x_pdb)
 net(y_pdp, gate(mi1p, -1))

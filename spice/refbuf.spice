@@ -21,7 +21,7 @@ xm5 tail VBN tail_foot VSS sg13_lv_nmos w=20u l=0.5u ng=2  $ 20 uA copy of the b
 xm8 tail_foot pdb VSS VSS sg13_lv_nmos w=10u l=0.13u  $ a sixth of xm9 for the same drop, so the feet add no systematic offset
 
 * output stage
-xm6 OUT n2 VDD VDD sg13_lv_pmos w=24u l=0.5u ng=3  $ twelve times xm4, so no systematic offset at 120 uA
+xm6 OUT n2 VDD VDD sg13_lv_pmos w=24u l=0.5u ng=12  $ twelve of xm4's 2 um fingers, so the ratio carries no narrow-width error
 xm7 OUT VBN sink_foot VSS sg13_lv_nmos w=90u l=0.5u ng=9  $ 120 uA sink at tt, its larger V_DS adds to the width ratio
 xm9 sink_foot pdb VSS VSS sg13_lv_nmos w=60u l=0.13u ng=6  $ 2 mV drop at the 200 uA sink of ff, since 5 mV already cost 7% of the sink current
 

@@ -10,7 +10,7 @@ from window_adc import drawn_deck, mismatch, spice
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
 DRAWN = (CASES / "refbuf_extracted.spice").read_text()
-TAIL = ["@n.xbuf.x13.nsg13_lv_nmos", "@n.xbuf.x19.nsg13_lv_nmos"]
+TAIL = ["@n.xbuf.x16.nsg13_lv_nmos", "@n.xbuf.x26.nsg13_lv_nmos"]
 
 
 def composed(deck, netlist=DRAWN):
@@ -41,7 +41,7 @@ def test_tail_probes_reach_both_fingers():
 
 def test_bias_start_sums_the_tail_current():
     text, count = composed("bias_start.sp")
-    values = {"@n.xbufcp.x13.nsg13_lv_nmos[ids]": 9e-6, "@n.xbufcp.x19.nsg13_lv_nmos[ids]": 11e-6}
+    values = {"@n.xbufcp.x16.nsg13_lv_nmos[ids]": 9e-6, "@n.xbufcp.x26.nsg13_lv_nmos[ids]": 11e-6}
     assert let_value(text, "itail", values) == pytest.approx(20e-6)
     assert "@n.xbias.xmb6.nsg13_lv_nmos[ids]" in text and count == 2
 
@@ -65,7 +65,7 @@ def test_split_device_with_a_parameter_that_does_not_add_up_fails(tmp_path):
     # one finger passes any parameter
     deck.write_text(deck.read_text().replace("xm5", "xm8"))
     text, _ = drawn_deck.compose(deck, spice.corner("tt"), netlist=DRAWN)
-    assert "let vth = @n.xbuf.x22.nsg13_lv_nmos[vth]" in text
+    assert "let vth = @n.xbuf.x29.nsg13_lv_nmos[vth]" in text
 
 
 @pytest.mark.parametrize("body, message", [
@@ -81,9 +81,9 @@ def test_bad_probes_and_includes_fail(tmp_path, body, message):
 
 
 @pytest.mark.parametrize("garbled", [
-    DRAWN.replace("X13 tail VBN tail_foot", "X13 tail VBN VSS"),
-    DRAWN.replace("X19 tail_foot VBN tail VSS sg13_lv_nmos ad=3.4p pd=20.68u as=1.9p ps=10.38u w=10u",
-                  "X19 tail_foot VBN tail VSS sg13_lv_nmos ad=3.4p pd=20.68u as=1.9p ps=10.38u w=20u"),
+    DRAWN.replace("X16 tail VBN tail_foot", "X16 tail VBN VSS"),
+    DRAWN.replace("X26 tail_foot VBN tail VSS sg13_lv_nmos ad=3.4p pd=20.68u as=1.9p ps=10.38u w=10u",
+                  "X26 tail_foot VBN tail VSS sg13_lv_nmos ad=3.4p pd=20.68u as=1.9p ps=10.38u w=20u"),
 ])
 def test_drawn_buffer_without_its_whole_tail_fails(garbled):
     with pytest.raises((mismatch.NetlistError, drawn_deck.DeckError), match="xm5"):

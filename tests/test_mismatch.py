@@ -174,11 +174,13 @@ def test_drawn_buffer_maps_its_fingers_by_their_nets():
     for instance, path in mapped.items():
         fingers.setdefault(path, set()).add(instance)
     print({path: sorted(instances) for path, instances in sorted(fingers.items())})
-    assert fingers["xm1"] == {"x3", "x21"} and fingers["xm2"] == {"x17", "x33"}
-    assert fingers["xm5"] == {"x13", "x19"} and fingers["xm8"] == {"x22"}
-    assert fingers["xm6"] == {"x9", "x20", "x25"} and len(fingers["xm7"]) == 9 and len(fingers["xm9"]) == 6
+    assert fingers["xm1"] == {"x4", "x28"} and fingers["xm2"] == {"x20", "x42"}
+    assert fingers["xm5"] == {"x16", "x26"} and fingers["xm8"] == {"x29"}
+    assert len(fingers["xm6"]) == 12 and len(fingers["xm7"]) == 9 and len(fingers["xm9"]) == 6
+    widths = {words[0]: dict(word.split("=", 1) for word in words if "=" in word)["w"] for words in drawn_buffer()}
+    assert {widths[instance] for instance in fingers["xm6"] | fingers["xm4"]} == {"2u"}
     assert len(fingers) == 12
-    assert dummies == ["x0", "x8", "x26", "x27"]
+    assert dummies == ["x0", "x10", "x34", "x35"]
 
 
 def test_macro_buffers_take_their_schematic_draw():
@@ -196,19 +198,19 @@ def test_macro_buffers_take_their_schematic_draw():
         assert sorted(path for path in drawn if path.startswith(prefix)) == sorted(prefix + instance for instance in mapped)
         for instance, path in mapped.items():
             assert drawn[prefix + instance] == schematic[prefix + path]
-    assert drawn["xadc.xbufcp.x13"] == drawn["xadc.xbufcp.x19"] != drawn["xadc.xbufcn.x13"]
-    assert drawn["xadc.xbufcp.x3"] != drawn["xadc.xbufcp.x17"]
+    assert drawn["xadc.xbufcp.x16"] == drawn["xadc.xbufcp.x26"] != drawn["xadc.xbufcn.x16"]
+    assert drawn["xadc.xbufcp.x4"] != drawn["xadc.xbufcp.x20"]
 
     # the slices are still drawn on their schematic
     assert all(drawn[path] == schematic[path] for path in schematic if ".xslice" in path)
 
     # the draw follows the buffer's key, not its place in the netlist
     key = mismatch.draw(5, "buffer_dn/xm5", mismatch.Device("xm5", "sg13_lv_nmos", 20e-6, 0.5e-6))
-    assert tuple(drawn["xadc.xbufdn.x19"]) == pytest.approx(key)
+    assert tuple(drawn["xadc.xbufdn.x26"]) == pytest.approx(key)
 
 
 def test_drawn_buffer_missing_its_tail_fails():
     text = (CASES / "refbuf_extracted.spice").read_text()
-    text = text.replace("X13 tail VBN tail_foot", "X13 tail VBN VSS").replace("X19 tail_foot VBN tail", "X19 VSS VBN tail")
+    text = text.replace("X16 tail VBN tail_foot", "X16 tail VBN VSS").replace("X26 tail_foot VBN tail", "X26 VSS VBN tail")
     with pytest.raises(mismatch.NetlistError, match="xm5"):
         mismatch.alter_lines(5, {"xadc.xbufcp": "buffer_cp"}, netlist=text)
