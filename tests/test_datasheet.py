@@ -37,15 +37,15 @@ def test_sources_of_the_project_rows():
     expected = {
         "slice_resolve": "extracted slice",
         "offset_spread": "extracted slice",
-        "bias_startup": "schematic",
-        "buffer_offset": "schematic",
-        "buffer_phase_margin": "extracted slice in schematic blocks",
-        "pd_current": "extracted slice in schematic blocks",
-        "conversion_span": "extracted slice in schematic blocks",
-        "wake": "extracted slice in schematic blocks",
+        "bias_startup": "extracted refbuf in schematic blocks",
+        "buffer_offset": "extracted refbuf in schematic blocks",
+        "buffer_phase_margin": "extracted refbuf and slice in schematic blocks",
+        "pd_current": "extracted refbuf and slice in schematic blocks",
+        "conversion_span": "extracted refbuf and slice in schematic blocks",
+        "wake": "extracted refbuf and slice in schematic blocks",
         "sndr_yield": "model",
         "osdm_gain": "model",
-        "model_agreement": "model against the extracted slice in schematic blocks",
+        "model_agreement": "model against the extracted refbuf and slice in schematic blocks",
         "logic_bench": "RTL",
         "flow_setup_slack": "OpenROAD flow",
     }
@@ -311,7 +311,7 @@ def test_main_draws_every_plot_and_names_the_run(tmp_path):
     assert captions.count(f"(run: {LABEL})") == 4
     assert "of n_H and of the re-quantized code RQ" in captions
     assert "not in this run's output at ss_1p08V_m40C," in captions
-    assert "on transistors with the extracted slice in schematic blocks" in captions
+    assert "on transistors with the extracted refbuf and slice in schematic blocks" in captions
 
 
 def test_main_without_a_model_says_so(tmp_path):
