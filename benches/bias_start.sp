@@ -161,6 +161,30 @@ else
   let start_ns = tail_start
 end
 echo start_ns = $&start_ns
+
+* Take the tail's peak deviation from its first turn inside the band, so that neither its approach into the
+* band nor a start-up edge passing through it counts. A tail that never turns inside the band, or a start
+* failed above, prints 100.
+let deviation = (itail - itail_final) / itail_final * 100
+let count = length(time)
+let index = vector(count)
+let slope = deviation[1, last] - deviation[0, last - 1]
+let turning = (slope[0, last - 2] * slope[1, last - 1]) le 0
+let settled = (abs(deviation[1, last - 1]) le 5) and (time[1, last - 1] gt t_release)
+let turn = vecmin(index[1, last - 1] + (1 - (turning and settled)) * count)
+if (start eq 1) or (turn ge count)
+  let tail_peak_pct = 100
+else
+  let later = index ge turn
+  let high = vecmax(deviation * later)
+  let low = vecmin(deviation * later)
+  if high ge (0 - low)
+    let tail_peak_pct = high
+  else
+    let tail_peak_pct = low
+  end
+end
+echo tail_peak_pct = $&tail_peak_pct
 .endc
 
 .end
