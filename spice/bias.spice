@@ -9,7 +9,7 @@ xmi1n pdb PD VSS VSS sg13_lv_nmos w=0.5u l=0.13u  $ static gate drive, no speed 
 * Open the core at the foot of xrs in power-down. With vbp clamped to VDD and core
 * grounded, the 80 um xmb2 otherwise leaks about 3 uA at ff and 105 C.
 * beta multiplier core
-xmb1 core core VSS VSS sg13_lv_nmos w=20u l=0.5u ng=2  $ core diode: 21 uA at tt, 11 uA at ss, 34 uA at ff
+xmb1 core core VSS VSS sg13_lv_nmos w=20u l=0.5u ng=2  $ core diode: 21 uA at tt, 13 uA at ss, 33 uA at ff
 xmb2 vbp core src VSS sg13_lv_nmos w=80u l=0.5u ng=8  $ four times xmb1, sets the gm of the loop
 xrs src core_foot VSS rppd w=1u l=11u  $ about 2.9 kOhm, 20 uA core at tt
 xmb7 core_foot pdb VSS VSS sg13_lv_nmos w=20u l=0.13u ng=2  $ about 30 Ohm, 1% of xrs
@@ -21,9 +21,10 @@ xmb4 core vbp VDD VDD sg13_lv_pmos w=8u l=1u  $ mirror output into the core diod
 * fed back around the loop and pull the core towards its zero state.
 * The leg runs at four times the core current. While the lines recover after a wake,
 * the six outputs' gate-drain charge flows into VBN for about 25 ns, far longer than
-* VBN's time constant, so the tails follow it; a one-core-current leg let them move 5%.
+* VBN's time constant, and the tails follow it. With a leg at the core current they
+* rose 5.2% at ss.
 * VBN output branch
-xmb5 VBN vbp VDD VDD sg13_lv_pmos w=32u l=1u ng=4  $ four times xmb4
+xmb5 VBN vbp VDD VDD sg13_lv_pmos w=32u l=1u ng=4  $ four times xmb4: 85 uA at tt, 52 uA at ss, 133 uA at ff
 xmb6 VBN VBN VSS VSS sg13_lv_nmos w=80u l=0.5u ng=8  $ four times xmb1, at the density the buffer tails and sinks copy
 
 * Keep the sense pull-up in the microamp range. A pull-up of a few nanoamps leaves
