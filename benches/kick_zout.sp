@@ -12,11 +12,11 @@ ibuf 0 out dc 0 ac 1
 
 * Pick the corner's fit by the supply, because the deck sees no process name. These values must equal
 * BUFFER_FIT of window_adc.thresholds, which a test checks.
-.param fit_r0 = {vdd > 1.25 ? 55.8 : vdd < 1.15 ? 61.9 : 58.6}
-.param fit_l = {vdd > 1.25 ? 2.922e-6 : vdd < 1.15 ? 7.217e-6 : 4.296e-6}
-.param fit_r_high = {vdd > 1.25 ? 1059 : vdd < 1.15 ? 1425 : 1191}
-.param fit_r_c = {vdd > 1.25 ? 1084 : vdd < 1.15 ? 1294 : 1187}
-.param fit_c_out = {vdd > 1.25 ? 210.7e-15 : vdd < 1.15 ? 221.8e-15 : 214.2e-15}
+.param fit_r0 = {vdd > 1.25 ? 53.9 : vdd < 1.15 ? 60.2 : 56.7}
+.param fit_l = {vdd > 1.25 ? 2.834e-6 : vdd < 1.15 ? 7.013e-6 : 4.17e-6}
+.param fit_r_high = {vdd > 1.25 ? 1059 : vdd < 1.15 ? 1426 : 1191}
+.param fit_r_c = {vdd > 1.25 ? 205 : vdd < 1.15 ? 394 : 258}
+.param fit_c_out = {vdd > 1.25 ? 178.9e-15 : vdd < 1.15 ? 185.4e-15 : 177.6e-15}
 
 * fitted network
 rfit 0 fit_inductor {fit_r0}
@@ -31,6 +31,9 @@ ifit 0 fit dc 0 ac 1
 .control
 set num_threads=1
 ac dec 40 1meg 300meg
+
+* write the buffer's impedance for python3 -m window_adc.zout_fit
+wrdata zout.txt v(out)
 let zbuf = abs(v(out))
 let zfit = abs(v(fit))
 meas ac zbuf_50mhz find zbuf at=50meg

@@ -65,7 +65,7 @@ def test_other_slices_load_their_nodes():
 
 
 def test_buffer_impedance_follows_the_corner():
-    for process, inductance in (("ff", "2.922e-06"), ("ss", "7.217e-06")):
+    for process, inductance in (("ff", "2.834e-06"), ("ss", "7.013e-06")):
         corner = spice.corner(process)
         deck = thresholds.trip_deck(corner, 1, 7, thresholds.nominal_references(corner), "D", core=CASE)
         assert deck_line(deck, "lbufdp") == f"lbufdp refdp_inductor dp_bufdp {inductance}"

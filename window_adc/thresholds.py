@@ -37,13 +37,14 @@ NUMBER = re.compile(r"^[-+.\d]")
 # comparators sample the lines directly and a stiffer source would hide their kickback and settling.
 DRIVER_OHMS = 600.0
 
-# Closed-loop output impedance of refbuf as (r0 + L) in parallel with r_high and (r_c + c_out), fitted to its
-# AC output impedance from 1 to 500 MHz (benches/kick_zout.sp compares the two).
+# Closed-loop output impedance of the drawn refbuf as (r0 + L) in parallel with r_high and (r_c + c_out), from
+# python3 -m window_adc.zout_fit on kick_zout's impedance from 1 to 300 MHz (benches/kick_zout.sp compares the two).
 BUFFER_FIT = {
-    "tt": {"r0": 58.6, "l": 4.296e-6, "r_high": 1191.0, "r_c": 1187.0, "c_out": 214.2e-15},
-    "ss": {"r0": 61.9, "l": 7.217e-6, "r_high": 1425.0, "r_c": 1294.0, "c_out": 221.8e-15},
-    "ff": {"r0": 55.8, "l": 2.922e-6, "r_high": 1059.0, "r_c": 1084.0, "c_out": 210.7e-15},
+    "tt": {"r0": 56.7, "l": 4.17e-06, "r_high": 1191.0, "r_c": 258.0, "c_out": 177.6e-15},
+    "ss": {"r0": 60.2, "l": 7.013e-06, "r_high": 1426.0, "r_c": 394.0, "c_out": 185.4e-15},
+    "ff": {"r0": 53.9, "l": 2.834e-06, "r_high": 1059.0, "r_c": 205.0, "c_out": 178.9e-15},
 }
+
 
 # Small-signal load of one other slice on a line node, with the trim's split of the slices between the lines.
 SELECTED_FF = 21.0
