@@ -76,8 +76,11 @@ Tap settling from the power-down steady state
    the power-down operating point, and each checks that every line sits at VDD before release. From that
    state the worst tap (CP) settles to 1 mV 102 ns after release at ss and the lines' far ends 134.8 ns
    after it, while the string alone settles in 38 ns (schematic). The buffer pulls its line down from VDD
-   through the isolation resistor and its input is disturbed until the loop recovers. No attempt has been
-   made from this state yet. The wake rows hold because VALID rises five cycles after the release.
+   through the isolation resistor and its input is disturbed until the loop recovers. The wake rows hold
+   because VALID rises five cycles after the release. With the stiffer VBN leg (see REFC undershoot below)
+   and the six buffers as drawn, the worst tap settles in 55.4 ns at ss, the lines' far ends in 91.2 ns and
+   the string in 28.2 ns (``signoff sim`` of ladder_settle, extracted buffer), still against the plan's
+   30 ns.
 
 REFC undershoot after release at ss
    From the power-down state REFC undershoots to 0.43 V at ss about 80 ns after the release and settles
@@ -86,7 +89,7 @@ REFC undershoot after release at ss
    is settled at 46 ns. The start-up row therefore times the bias current that the buffers receive (the
    tail of buffer CP), 46.25 ns at ss, and the bench prints the supply current's settling (113.3 ns at ss)
    beside it, because the supply current carries the line's slewing, which the wake rows judge. A power-down
-   state nearer the line's level, or a stronger sink, would shorten both and has not been tried.
+   state nearer the line's level would shorten both and has not been tried.
 
 Start-up sense device
    A 0.13 um sense NMOS had a threshold above the settled VBN, so the kick device stayed on and pushed the
@@ -350,19 +353,43 @@ Seeded mismatch on extracted devices
    they still see the same offsets.
 
 Drawn buffer and the bias start-up
-   With the drawn buffer in the macro's configuration (its layout key in signoff/adc.toml, ``signoff sim``
-   of bias_start), the tail current at ss took 105.2 ns to stay within 5% against 46.25 ns on the
-   schematic, so bias_startup would miss its 100 ns. The tail current settles by 180 ns after the supply
-   ramp and then bumps again when the output stages turn on and the six sinks, which share VBN with the
-   tails, couple the outputs' slewing into VBN. The bump reaches +5.0% on the drawn buffer against +3.9% on
-   the schematic, right at the edge of the band. A MIM capacitor on VBN of 1.35 or 2.7 pF (30 by 30 um
-   once and twice) slowed VBN's own start and gave 149 and 168 ns. The extracted buffer holds 2.0 fF
-   of wiring between OUT and VBN, and the same deck with that one capacitor taken out gave 53.2 ns, so the
-   coupling that the drawing adds is the cause; which shapes make it is not found yet. The buffer keeps
-   no layout key in the macro's configuration until a fix holds, and signoff/pending records it. On the same drawn buffers
-   buffer_offset gave 2.91 mV (worst of 10 samples), the tail headroom 139.8 mV, the phase margin 61.1,
-   62.9 and 58.4 degrees at tt, ss and ff, the wake at tt 144.83 ns and the model's figures at ss were
-   unchanged.
+   With the drawn buffer in the macro's configuration, the tail current at ss took 105.2 ns to stay within
+   5% against 46.25 ns on the schematic, so bias_startup missed its 100 ns (``signoff sim`` of bias_start,
+   extracted buffer). While the lines recover after the release, the six outputs' gate-drain capacitance
+   feeds charge into VBN for about 25 ns, far longer than the 6 ns time constant of a VBN leg at the core
+   current, so the tails follow it: +3.9% on the schematic and +5.2% drawn, at the edge of the band. The
+   drawn buffer adds 2.0 fF between OUT and VBN, 1.7 fF of it inside the sink xm7 (its Metal1 drain strips
+   beside nine poly gates), so no routing removes it. A MIM capacitor on VBN of 1.35 or 2.7 pF slowed VBN's
+   own start and gave 149 and 168 ns. The VBN leg now carries four times the core current (xmb5 32/1 um
+   and xmb6 80/0.5 um), which cuts its impedance fourfold. With the drawn buffer the row is 21.1, 29.45 and
+   16.95 ns at tt, ss and ff, and the tail's largest excursion after settling (``tail_peak_pct``) is +1.0,
+   -2.1 and -1.0%. The leg costs 64, 39 and 100 uA more at tt, ss and ff.
+
+Peak deviation of the tail
+   Taken from the tail current's first entry into its band, the largest deviation is the entry value itself
+   wherever the current decays into the band (4.9% at tt and ss), and at ff the start-up edge passes through
+   the band on its way up, so the figure read +107%. bias_start takes the peak from the tail's first turn
+   inside the band instead, and prints 100 when the tail never turns there or the start already failed.
+
+Output device in the mirror's fingers
+   The output device xm6 was drawn in three 8 um fingers, ratioed 12 to 1 to the mirror's single 2 um
+   finger, so the ratio carried narrow-width error. It is now twelve 2 um fingers in the schematic and the
+   drawing, with an N-well tie beside it, and the input pair has a substrate ring of its own against the
+   comparators' substrate noise. Without mismatch the buffer's largest offset over the ladder range moved
+   from 0.12, 0.63 and 0.84 mV at tt, ss and ff to 0.36, 0.36 and 1.61 mV, the drawn buffer within 0.1 uV of
+   its schematic (``signoff sim`` of refbuf_dc with and without ``--schematic``). The narrow-width
+   difference had partly cancelled the sink's own ratio error: the sinks carry 123, 72 and 192 uA against
+   12 times the mirror's 10.8, 5.6 and 18.4 uA. The trim takes each buffer's offset from the simulated
+   levels, so it is left as it is. Over 10 mismatch samples at ss the drawn buffer's worst offset is 3.19 mV
+   against 5 (buffer_offset).
+
+Buffer network of the threshold bench
+   With the buffer drawn and VBN stiffened, the threshold bench's fitted network missed the buffer's
+   closed-loop output impedance by 12.8, 14.7 and 11.1% at tt, ss and ff (kick_zout, buffer_zout_fit at
+   most 10%). Against the drawn buffer with the old leg it had missed by 10.0, 11.2 and 9.3%, and the
+   stiffer VBN raised the impedance near 300 MHz by about 20%, because a soft VBN had let the sinks' gates
+   follow the output. window_adc/zout_fit.py now refits the five elements to kick_zout's impedance by least
+   relative error, and the fit is within 0.63, 1.33 and 0.41%.
 
 Logic
 -----

@@ -312,3 +312,38 @@ table gives the fix and the run that covers each.
        benches are listed first, and the macro decks preset the re-quantization table through the
        co-simulation in place of a serial load of 5.8 us, which the logic's testbench covers.
      - Run: the ``.ci/run`` of commit 6d9bae2 pinned to two cores (clean clone, empty HOME) took 43.5 minutes and 86.1 CPU minutes, with both sign-offs at SIGNOFF PASS; under signoff a bench runs at most half the cores in parallel. With the re-quantizer and the buffer's own sign-off, that of commit a2029df took 46.4 minutes and 91.8 CPU minutes, all three sign-offs at SIGNOFF PASS.
+
+Fifth review
+------------
+
+A reading of the built macro with the drawn buffer, its bias, its power-down state, the table rule and a
+wide mode gave the cases below, with figures from ``signoff sim`` runs and single-device extractions. The
+table holds the case that the design has taken up so far. The others (the lines' power-down state, the wake
+within 100 ns and its margin, the shifted lines' loss in the macro, the table rule and the wide mode) stand
+in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 30 30 26
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run, and state
+   * - X1
+     - high
+     - With the drawn buffer in the macro, bias_startup at ss was 105.2 ns against 100. While the lines
+       recover after release, the outputs' gate-drain capacitance feeds VBN for about 25 ns against VBN's
+       6 ns time constant, so the tails follow it (+5.2% drawn against a 5% band). The 2.0 fF between OUT
+       and VBN lies mostly inside the sink xm7, so no routing removes it, and a capacitor on VBN made the
+       start slower. The output device's 8 um fingers against the mirror's 2 um finger carried narrow-width
+       error into the 12 to 1 ratio, and the input pair had no substrate ring of its own.
+     - The VBN leg carries four times the core current (xmb5 32/1 um, xmb6 80/0.5 um). bias_start prints
+       the tail's peak deviation after its first turn inside the band. The output device is twelve 2 um
+       fingers with a well tie beside it, and the input pair has a substrate ring. The threshold bench's
+       buffer network is refitted to the drawn buffer.
+     - Run: bias_start with the six buffers as drawn, 21.1, 29.45 and 16.95 ns at tt, ss and ff, peak
+       +1.0, -2.1 and -1.0%; refbuf signed off alone (DRC, LVS, margin at every corner); the buffer's layout
+       key in signoff/adc.toml, so every macro and buffer bench simulates it as drawn; buffer_zout_fit within
+       1.33% at every corner.
