@@ -458,17 +458,22 @@ Reference buffer layout
 -----------------------
 
 layout/refbuf.py draws the reference buffer with the kit's PCells in one cell 24.6 um wide and 60.8 um
-high. From the bottom it holds the tail and sink with their foot switches, the input pair beside the PD
-inverter's NMOS, the PMOS row in its N-well, and the Miller capacitor with the zero resistor at its side.
-The input pair sits in one common-centroid row of 10/1 um fingers (dummy, xm1, xm2, xm2, xm1, dummy), and
-the mirror sits between two dummies in the PMOS row. The capacitor's Metal5 plate is OUT and its TopMetal1
-plate is zc. The ports are labelled on metal in the top cell. ``make refbuf`` draws it and runs ``signoff run
-signoff/refbuf.toml``, which checks DRC and LVS and runs refbuf_ac on the extracted buffer at every
-corner; tests/faults/refbuf_crossed_pair_gates.patch crosses the pair's gates on one finger, and LVS
-catches it. Without mismatch the drawn buffer's largest offset over the ladder's range (0.536 to
-0.664 V) is 0.12, 0.63 and 0.84 mV at tt, ss and ff, the same as the schematic's within 0.1 uV, so the
-layout adds no systematic offset (refbuf_dc on the extracted buffer, run outside CI). The macro benches
-still simulate the buffer's schematic (signoff/pending).
+high, so that six copies sit side by side at a 24.6 um pitch. From the bottom it holds the tail and sink with
+their foot switches, the input pair beside the PD inverter's NMOS, the PMOS row in its N-well, and the
+Miller capacitor with the zero resistor at its side. The input pair sits in one common-centroid row of
+10/1 um fingers (dummy, xm1, xm2, xm2, xm1, dummy) inside a substrate ring of its own. The mirror sits
+between two dummies in the PMOS row, and the output device beside it is drawn in twelve fingers of the
+mirror's 2 um width, with an N-well tie next to it. The capacitor's Metal5 plate is OUT and its TopMetal1
+plate is zc. The ports are labelled on metal in the top cell. ``make refbuf`` draws it and runs ``signoff
+run signoff/refbuf.toml``, which checks DRC and LVS and runs refbuf_ac on the extracted buffer at every
+corner. tests/faults/refbuf_crossed_pair_gates.patch crosses the pair's gates on one finger, and LVS
+catches it.
+
+Without mismatch the drawn buffer's largest offset over the ladder's range (0.536 to 0.664 V) is 0.36,
+0.36 and 1.61 mV at tt, ss and ff, the same as the schematic's within 0.1 uV, so the layout adds no
+systematic offset (``signoff sim`` of refbuf_dc with and without ``--schematic``, outside CI). The offset
+that remains is the sink's current ratio, which the trim absorbs through the simulated levels. Every macro
+and buffer bench of signoff/adc.toml simulates the six buffers as drawn and extracted.
 
 .. figure:: refbuf_layout.png
    :alt: reference buffer layout
@@ -481,8 +486,9 @@ Results
 
 Every row below is one of the specification's limits, except the rows marked "project", which the design
 adds. A stretch row is printed and gates nothing. The column From says whether a figure comes from the
-schematic, the extracted slice, the model or the logic. In every macro bench the 31 slices are the drawn
-and extracted slice (capacitance only) and the other blocks are schematics.
+schematic, the extracted cells, the model or the logic. In every macro bench the 31 slices and the six
+reference buffers are drawn and extracted (capacitance only), and the bias, the ladder and the clock driver
+are schematics.
 
 .. include:: datasheet_rows.rst
 

@@ -2,12 +2,11 @@
 
 import argparse
 import sys
-from pathlib import Path
 
 import numpy as np
 from scipy.optimize import least_squares
 
-from . import thresholds
+from . import measure, thresholds
 
 KEYS = ("r0", "l", "r_high", "r_c", "c_out")
 LOW_HZ, HIGH_HZ = 1e6, 300e6
@@ -19,27 +18,16 @@ class FitError(ValueError):
 
 def read_impedance(path):
     """Frequency and complex impedance from kick_zout's zout.txt (wrdata of v(out) for a 1 A test current)."""
-    path = Path(path)
-    if not path.is_file():
-        raise FitError(f"no impedance file {path}")
-    rows = []
-    for number, line in enumerate(path.read_text(errors="replace").splitlines(), 1):
-        words = line.split()
-        if not words:
-            continue
-        try:
-            row = [float(word) for word in words]
-        except ValueError:
-            raise FitError(f"{path}:{number}: unparsed line {line.strip()[:60]!r}") from None
-        if len(row) != 3:
-            raise FitError(f"{path}:{number}: {len(row)} columns, not frequency, real and imaginary")
-        rows.append(row)
-    if len(rows) < 10:
-        raise FitError(f"{path} holds {len(rows)} frequencies, too few to fit")
-    table = np.array(rows)
-    if not np.all(np.isfinite(table)) or np.any(table[:, 0] <= 0) or np.any(np.diff(table[:, 0]) <= 0):
-        raise FitError(f"{path} holds a value that is not finite or frequencies that do not rise")
-    return table[:, 0], table[:, 1] + 1j * table[:, 2]
+    try:
+        columns = measure.read_wrdata(path, ("real", "imaginary"))
+    except measure.MeasureError as error:
+        raise FitError(str(error)) from None
+    frequency = columns["time"]
+    if frequency.size < 10:
+        raise FitError(f"{path} holds {frequency.size} frequencies, too few to fit")
+    if np.any(frequency <= 0) or np.any(np.diff(frequency) <= 0):
+        raise FitError(f"{path} holds frequencies that do not rise")
+    return frequency, columns["real"] + 1j * columns["imaginary"]
 
 
 def impedance(fit, frequency):
