@@ -169,6 +169,40 @@ The trim runs in this order:
 simulation of the ladder and buffers at that corner. ``make ramp`` then runs the whole trimmed macro, with
 the logic co-simulated, on a 40-cycle ramp across plus and minus sigma_OS.
 
+In the sign-off run of commit ba47a09 (seed 7, extracted slices and buffers in schematic blocks) the trim
+gave the results below. The gain ratio is the shift of a moved slice's trip point over its line's shift.
+The ramp drives both inputs through 600 Ohm and had no code decrease at any corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - sigma_OS
+     - Slices moved
+     - Gain ratios
+     - Ramp current
+   * - tt_1p20V_27C
+     - 30.9 mV
+     - 23
+     - 0.69 to 1.11
+     - 1.09 mA
+   * - ss_1p08V_m40C
+     - 27.3 mV
+     - 14
+     - 0.59 to 1.36
+     - 0.67 mA
+   * - ff_1p32V_105C
+     - 33.1 mV
+     - 13
+     - 0.81 to 1.09
+     - 1.69 mA
+
+The ramp bench also prints each slice's flip distance and the noiseless model's n_H on the same ramp,
+taken from the bisected trip points on REFC, the simulated line levels and the measured gain ratios. With
+600 Ohm on VINP and 100 Ohm on VINN (``make ramp-unequal CORNER=tt`` on the extracted slice and the
+buffer's schematic, tree of commit af4e9e4, outside sign-off) the ramp at tt kept 30 codes with no code
+drop, a worst flip distance of 1.16 mV and 1.03 mA.
+
 Model
 -----
 
@@ -180,9 +214,9 @@ gate, the ladder's taps through its muxes and every seed's six buffers at DC, an
 1.13 mV rms at ss, an estimate from .noise, because ngspice has no periodic noise analysis. A seed's trip
 points then follow from its own draw through a balance of the two pairs' currents. The bench checks that
 balance on the sign-off seed: it bisects seed 7's 31 slices on REFC, REFU and REFD at the seed's own trim
-codes, and the balance lies within 1.03 mV rms of the 93 trip points (row model_threshold_rms, at
-most 1.5 mV). The figures of this section come from the model bench in the sign-off run of commit a2029df,
-with its blocks simulated on the extracted slice. For each of the fixed seeds 1 to 50 the bench runs the same trims as the transistors and
+codes, and the balance lies within 1.09 mV rms of the 93 trip points (row model_threshold_rms, at
+most 1.5 mV). The figures of this section come from the model bench in the sign-off run of commit ba47a09,
+with its blocks simulated on the extracted slice and buffer. For each of the fixed seeds 1 to 50 the bench runs the same trims as the transistors and
 gives the SNDR of a 1.013 MHz sine of amplitude sigma_OS, coherently sampled at 50 MS/s, with noise:
 
 .. list-table::
@@ -193,7 +227,7 @@ gives the SNDR of a 1.013 MHz sine of amplitude sigma_OS, coherently sampled at 
      - median SNDR
    * - one reference, every slice on REFC
      - 8
-     - 17.12 dB
+     - 17.11 dB
    * - plain fold, shifts of 2 sigma_OS
      - 11
      - 17.87 dB
@@ -202,7 +236,7 @@ gives the SNDR of a 1.013 MHz sine of amplitude sigma_OS, coherently sampled at 
      - 21.07 dB
    * - line trim (the default)
      - 50
-     - 22.69 dB
+     - 22.75 dB
 
 The default trim extends the technique of "An offset distribution modification technique of stochastic
 flash ADC", Section 2. The outer slices still move toward the centre, but an inner slice may move toward
@@ -269,6 +303,38 @@ entry 0 first and each entry MSB first. RQ_LOAD and RQ_DATA must change 0 to 4 n
 A load that is cut short, runs past 288 bits or is stopped by PD leaves RQ_VALID low until a whole load.
 RST clears the load state. PD clears RQ and RQ_VALID but leaves the table loaded, so a burst wakes without
 a reload, and RQ_VALID follows VALID one cycle later.
+
+The model bench gives these figures for the 50 seeds at ss with the line trim and noise (sign-off run of
+commit ba47a09, model with the extracted cells' block runs):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (median of 50 seeds)
+     - n_H
+     - RQ
+   * - SNDR at an amplitude of sigma_OS
+     - 22.75 dB
+     - 22.23 dB
+   * - Seeds at 19 dB or more
+     - 50
+     - 35
+   * - SNDR without noise
+     - 23.59 dB
+     - 23.73 dB
+   * - SNDR at 0.5, 0.3 and 0.1 sigma_OS
+     - 17.31, 13.57, 6.18 dB
+     - 18.45, 13.90, 5.38 dB
+   * - rms INL of a uniform ramp across the window
+     - 0.74 LSB
+     - 0.64 LSB
+
+RQ gains little, because the comparators' noise limits the code. The midpoint rule also misplaces the
+outer codes of a seed whose thresholds lie beyond the window, so fewer seeds pass with RQ than with n_H
+("Design notes", section Re-quantization). On the transistors' ramp of the same run, where the logic in
+the co-simulation holds the trim's table, RQ matched the table's entry of n_H in every cycle at every
+corner, and its rms INL was 0.64, 0.64 and 0.72 LSB at tt, ss and ff against 0.86, 0.82 and 0.70 LSB for
+n_H.
 
 Input drive
 -----------
@@ -408,7 +474,9 @@ with -256 and +255 at the range's ends and checks RQ against NH for every count,
 clock stopped, asserts RST mid-stream and keeps the table through power-down. The reset test checks every
 output, RQ and RQ_VALID included, for an unknown or floating value after RST and after power-down. ``python3 -m window_adc.logic_flow`` runs the
 kit's stock ORFS flow on adc_logic at 50 MHz with the constraints in flow/, times the routed logic at the
-slow and fast corners in separate OpenROAD sessions and reads the detailed router's DRC report.
+slow and fast corners in separate OpenROAD sessions and reads the detailed router's DRC report. The
+routed logic, re-quantization table included, takes 35,559 um^2 of cells at 42% utilization, and its hold
+slack is tightest on the PD synchroniser at the fast corner.
 
 Planted faults
 --------------

@@ -141,6 +141,13 @@ Flip distance of other seeds with the line trim
    not with their kickback. The line trim moves more slices by larger shifts than the fold did, which
    shows the difference. It is not mended yet and stands in signoff/pending.
 
+   With the six buffers as drawn and the threshold bench's network refitted to them, the sign-off seed's
+   worst flip distance at tt rose from 2.38 to 2.84 mV against 3 mV (``signoff sim`` of ramp at tt, the
+   sign-off run recorded in the README). The trim there now moves 23 slices against 15, 12 of them onto
+   REFU at a shift of 31.4 mV, and REFU's slices 0 to 5 flip 2.3 to 2.8 mV below their bisected trip
+   points, the same loss of shift in the macro with more slices kicking the line. At ss and ff the worst
+   stays at 2.15 and 2.23 mV.
+
 Figures split by ngspice notes
    ngspice writes its notes on stderr, and with both streams in one file a note split an echoed figure in
    the middle of its line. The tooling keeps stderr in a file of its own and checks both for errors.
@@ -570,7 +577,9 @@ Sign-off on two cores
    cores), and outside it every core. The ``.ci/run`` of commit 6d9bae2 pinned to two cores then took 43.5
    minutes and 86.1 CPU minutes, where the ramp's macro run took 616 to 739 CPU seconds a corner. With the
    re-quantizer, the drawn buffer's own sign-off and two more lead cycles on the ramp, that of commit a2029df
-   took 46.4 minutes and 91.8 CPU minutes.
+   took 46.4 minutes and 91.8 CPU minutes. With the six buffers as drawn in every macro bench, that of
+   commit ba47a09 took 61.1 minutes and 118.2 CPU minutes, where the ramp's macro run took 803 to 947 CPU
+   seconds a corner and the model bench 586.
 
 Run time of the macro decks
    The whole macro holds about 2,700 PSP devices. Its decks use ngspice's KLU solver at a relative

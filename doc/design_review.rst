@@ -311,7 +311,7 @@ table gives the fix and the run that covers each.
        ``model_ladder`` bench in place of the model bench, the ramp runs in one segment, the longest
        benches are listed first, and the macro decks preset the re-quantization table through the
        co-simulation in place of a serial load of 5.8 us, which the logic's testbench covers.
-     - Run: the ``.ci/run`` of commit 6d9bae2 pinned to two cores (clean clone, empty HOME) took 43.5 minutes and 86.1 CPU minutes, with both sign-offs at SIGNOFF PASS; under signoff a bench runs at most half the cores in parallel. With the re-quantizer and the buffer's own sign-off, that of commit a2029df took 46.4 minutes and 91.8 CPU minutes, all three sign-offs at SIGNOFF PASS.
+     - Run: the ``.ci/run`` of commit 6d9bae2 pinned to two cores (clean clone, empty HOME) took 43.5 minutes and 86.1 CPU minutes, with both sign-offs at SIGNOFF PASS; under signoff a bench runs at most half the cores in parallel. With the re-quantizer and the buffer's own sign-off, that of commit a2029df took 46.4 minutes and 91.8 CPU minutes, all three sign-offs at SIGNOFF PASS. With the six buffers as drawn in every macro bench, that of commit ba47a09 took 61.1 minutes and 118.2 CPU minutes, all three at SIGNOFF PASS.
 
 Fifth review
 ------------
@@ -343,7 +343,7 @@ in signoff/pending.
        the tail's peak deviation after its first turn inside the band. The output device is twelve 2 um
        fingers with a well tie beside it, and the input pair has a substrate ring. The threshold bench's
        buffer network is refitted to the drawn buffer.
-     - Run: bias_start with the six buffers as drawn, 21.1, 29.45 and 16.95 ns at tt, ss and ff, peak
-       +1.0, -2.1 and -1.0%; refbuf signed off alone (DRC, LVS, margin at every corner); the buffer's layout
-       key in signoff/adc.toml, so every macro and buffer bench simulates it as drawn; buffer_zout_fit within
-       1.33% at every corner.
+     - Run: in the sign-off run of commit ba47a09, bias_start with the six buffers as drawn gave 21.1, 29.45
+       and 16.95 ns at tt, ss and ff with a peak of +1.0, -2.1 and -1.0%, signoff/refbuf.toml passed (DRC,
+       LVS, margin at every corner, the crossed-gates slip caught), and with the buffer's layout key in
+       signoff/adc.toml every row of it stayed met, buffer_zout_fit within 1.33% at every corner.
