@@ -79,9 +79,10 @@ run in one table.
 The slice alone, as drawn (`signoff run signoff/slice.toml` in the same run), resolves 1 mV beyond its trip
 point in 1.10 ns at tt, 3.45 ns at ss and 0.62 ns at ff (slice_resolve_extracted, 4 ns or less). It is
 10.00 by 30.46 um, so 31 slices abut in a row 310 um long. The reference buffer alone, as drawn
-(`signoff run signoff/refbuf.toml`), is 24.60 by 60.80 um, so six copies sit side by side at a 24.6 um
-pitch, and has the phase margins of buffer_phase_margin_extracted above. Without mismatch its largest
-offset over the ladder range is 0.36, 0.36 and 1.61 mV at tt, ss and ff, the same as its schematic's.
+(`signoff run signoff/refbuf.toml` in the same run), is 24.60 by 60.80 um, so six copies sit side by side
+at a 24.6 um pitch, and has the phase margins of buffer_phase_margin_extracted above. Without mismatch its
+largest offset over the ladder range is 0.36, 0.36 and 1.61 mV at tt, ss and ff, within 0.1 uV of its
+schematic's (`signoff sim` of refbuf_dc on the extracted buffer and with `--schematic`, outside CI).
 
 The logic's rows sit in the tt column because they take no SPICE corner: the testbench and reset test run
 the RTL, and the flow times the routed logic with the kit's own slow and fast libraries. The datasheet
