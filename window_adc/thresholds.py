@@ -45,7 +45,6 @@ BUFFER_FIT = {
     "ff": {"r0": 53.9, "l": 2.834e-06, "r_high": 1059.0, "r_c": 205.0, "c_out": 178.9e-15},
 }
 
-
 # Small-signal load of one other slice on a line node, with the trim's split of the slices between the lines.
 SELECTED_FF = 21.0
 UNSELECTED_FF = 2.9

@@ -38,14 +38,18 @@ def impedance(fit, frequency):
     return 1 / (1 / inductive + 1 / fit["r_high"] + 1 / capacitive)
 
 
+def in_band(frequency):
+    return (frequency >= LOW_HZ * (1 - 1e-9)) & (frequency <= HIGH_HZ * (1 + 1e-9))
+
+
 def worst_error(fit, frequency, measured):
-    inside = (frequency >= LOW_HZ * (1 - 1e-9)) & (frequency <= HIGH_HZ * (1 + 1e-9))
+    inside = in_band(frequency)
     return float(np.max(np.abs(impedance(fit, frequency[inside]) / measured[inside] - 1)))
 
 
 def fit_network(frequency, measured, start):
     """The five elements that fit the measured impedance from 1 to 300 MHz, by least relative error."""
-    inside = (frequency >= LOW_HZ * (1 - 1e-9)) & (frequency <= HIGH_HZ * (1 + 1e-9))
+    inside = in_band(frequency)
     if np.count_nonzero(inside) < 10:
         raise FitError("fewer than 10 frequencies between 1 and 300 MHz")
     frequency, measured = frequency[inside], measured[inside]
