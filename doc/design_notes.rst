@@ -375,8 +375,9 @@ Drawn buffer and the bias start-up
 Peak deviation of the tail
    Taken from the tail current's first entry into its band, the largest deviation is the entry value itself
    wherever the current decays into the band (4.9% at tt and ss), and at ff the start-up edge passes through
-   the band on its way up, so the figure read +107%. bias_start takes the peak from the tail's first turn
-   inside the band instead, and prints 100 when the tail never turns there or the start already failed.
+   the band on its way up, so the figure read +107% (bias_start on the extracted buffer, ``signoff sim``
+   at each corner). bias_start takes the peak from the tail's first turn inside the band instead, and
+   prints 100 when the tail never turns there or the start already failed.
 
 Output device in the mirror's fingers
    The output device xm6 was drawn in three 8 um fingers, ratioed 12 to 1 to the mirror's single 2 um
@@ -392,11 +393,12 @@ Output device in the mirror's fingers
 
 Buffer network of the threshold bench
    With the buffer drawn and VBN stiffened, the threshold bench's fitted network missed the buffer's
-   closed-loop output impedance by 12.8, 14.7 and 11.1% at tt, ss and ff (kick_zout, buffer_zout_fit at
-   most 10%). Against the drawn buffer with the old leg it had missed by 10.0, 11.2 and 9.3%, and the
+   closed-loop output impedance by 12.8, 14.7 and 11.1% at tt, ss and ff (``signoff sim`` of kick_zout on
+   the extracted buffer, buffer_zout_fit at most 10%). Against the drawn buffer with the old leg it had missed by 10.0, 11.2 and 9.3%, and the
    stiffer VBN raised the impedance near 300 MHz by about 20%, because a soft VBN had let the sinks' gates
    follow the output. window_adc/zout_fit.py now refits the five elements to kick_zout's impedance by least
-   relative error, and the fit is within 0.63, 1.33 and 0.41%.
+   relative error, and the fit is within 0.63, 1.33 and 0.41% (the sign-off run of commit ba47a09, extracted
+   buffer).
 
 Logic
 -----
